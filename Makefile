@@ -9,16 +9,21 @@ YOSYS ?= yosys
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_1p20V_25C
 
-.PHONY: all build function check test test-ctrl test-snm sweeps clean
+.PHONY: all build function check test test-ctrl test-snm test-host test-macro sweeps clean
 
 all: function
 
 # controller synthesis check and the Icarus models that the benches load
-build: build/ctrl/synth.log
+build: build/ctrl/synth.log build/host/wellsleep_host.vvp
 
 build/ctrl/synth.log: rtl/wellsleep_ctrl.sv
 	@mkdir -p $(@D)
 	$(YOSYS) -q -l $@ -p "read_slang $<; synth -top wellsleep_ctrl; check -assert; stat"
+
+# the host that the function, read, wake and power decks load through d_cosim
+build/host/wellsleep_host.vvp: rtl/wellsleep_ctrl.sv benches/host/wellsleep_host.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ $^
 
 # main function bench at the typical corner
 function: build
@@ -31,7 +36,7 @@ check: build test
 	  signoff run $$config || exit 1; \
 	done
 
-test: test-ctrl test-snm
+test: test-ctrl test-snm test-host test-macro
 
 test-ctrl: build/ctrl/wellsleep_ctrl_tb.log build/ctrl/wellsleep_ctrl_reset_tb.log
 
@@ -54,6 +59,25 @@ build/ctrl/wellsleep_ctrl_reset_tb.log: rtl/wellsleep_ctrl.sv tests/ctrl/wellsle
 
 test-snm:
 	$(PYTHON) -m unittest discover -s tests/snm -v
+
+# each host sequence against a behavioural macro, sound and with a lost bit or word
+HOST_RUNS := +function +read +wake +power "+function +flip" "+function +lose" "+read +flip" \
+	"+wake +flip" "+power +flip"
+
+test-host: build/host/wellsleep_host_tb.vvp
+	@for run in $(HOST_RUNS); do \
+	  echo "host $$run"; \
+	  $(VVP) -n $< $$run > build/host/host_tb.log; \
+	  grep -e FAIL -e "failures =" build/host/host_tb.log; \
+	  grep -qx "failures = 0" build/host/host_tb.log || exit 1; \
+	done
+
+build/host/wellsleep_host_tb.vvp: rtl/wellsleep_ctrl.sv benches/host/wellsleep_host.sv tests/host/wellsleep_host_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ $^
+
+test-macro:
+	$(PYTHON) -m unittest discover -s tests/macro -v
 
 clean:
 	rm -rf build spec

@@ -68,8 +68,12 @@ xqb1 pb1n pb1 vdd vss dec_inv wn=0.60u wp=1.20u
 xqb2 pb2n pb2 vdd vss dec_inv wn=0.60u wp=1.20u
 xqb3 pb3n pb3 vdd vss dec_inv wn=0.60u wp=1.20u
 
-* clock buffer
-xck0 clk clkn vdd vss dec_inv
+* Clock buffer, gated by !sleep so the periphery stays static and the
+* bitlines precharged while asleep. sleep comes from a falling-edge register
+* and settles while clk is low, when the NAND output is high anyway, so the
+* gate can't glitch.
+xsl sleep sleepn vdd vss dec_inv
+xck0 clk sleepn clkn vdd vss dec_nand2
 xck1 clkn clkb vdd vss dec_inv wn=0.60u wp=1.20u
 
 * Address settle delay. The wordlines open only after this chain, which must
@@ -85,7 +89,6 @@ xd5 d4 d5 vdd vss dec_slow
 xd6 d5 clkd vdd vss dec_slow
 
 * wl_en from the delayed rise to the falling clock, gated by ce and !sleep
-xsl sleep sleepn vdd vss dec_inv
 xe1 clkb clkd ce ennand vdd vss dec_nand3
 xe2 ennand en0 vdd vss dec_inv
 xe3 en0 sleepn wlenn vdd vss dec_nand2 wn=0.90u wp=0.90u

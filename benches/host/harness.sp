@@ -1,0 +1,119 @@
+* wellsleep macro with its controller host, shared by the function, read, wake and power decks
+* The deck that includes this file gives the model line of the host, whose
+* plusarg picks the sequence.
+
+* supplies from 0 V, each deck starts with uic
+.param ramp = 200n
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+vdda vdda 0 pwl(0 0 {ramp} {vdd})
+vio vio 0 pwl(0 0 {ramp} {vdd})
+.csparam supply = {vdd}
+
+* Controller timing. The clock-to-output delay is the kit's sg13g2_dfrbp_1,
+* CLK to Q with a 0.17 ns clock edge into 23 fF, taken from the Liberty of
+* the supply (slow_1p08V_125C 0.46 ns, typ_1p20V_25C 0.31 ns,
+* fast_1p32V_m40C 0.21 ns). The decks can't tell ss from sf at 1.08 V, so
+* the slow library serves both. A 0.5 ns stand-in for the routed clock tree
+* and output buffers is scaled by the same ratio until the flow's routed
+* delays replace it.
+.param clock_to_q = {vdd < 1.14 ? 0.46n : (vdd < 1.26 ? 0.31n : 0.21n)}
+.param clock_tree = {0.5n * clock_to_q / 0.31n}
+.csparam tree = {clock_tree}
+
+* Clock, 100 MHz while the host holds run high. A gate that inverts its own
+* output after half a period makes it, so that the host only ever reacts to
+* its inputs, and the time step can grow while run is low.
+aclock_gate [run_d ~clk_root_d] clk_root_d clock_gate
+.model clock_gate d_and rise_delay=5n fall_delay=5n
+
+* host inputs: the controller clock behind its tree, start, bias_ok, resume and q
+aclock [clk] [clk_ctrl_d] clock_adc
+.model clock_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay={clock_tree} fall_delay={clock_tree}
+vstart start 0 pwl(0 0 290n 0 300n {vdd})
+vresume resume 0 0
+ain [start bias_ok resume q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
++ [start_d bias_ok_d resume_d q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d] input_adc
+.model input_adc adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
+
+* host and controller, whose register outputs leave after clock_to_q
+ahost [clk_ctrl_d start_d bias_ok_d resume_d q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d]
++ [run_d a3_d a2_d a1_d a0_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
++ we_d ce_d sleep_d waiting_d mark_d done_d] host
+
+aoutput [clk_root_d a3_d a2_d a1_d a0_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
++ we_d ce_d sleep_d waiting_d mark_d done_d]
++ [clk_root a3_h a2_h a1_h a0_h d15_h d14_h d13_h d12_h d11_h d10_h d9_h d8_h d7_h d6_h d5_h d4_h d3_h d2_h d1_h d0_h
++ we_h ce_h sleep_h waiting mark done] output_dac
+.model output_dac dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+
+* kit buffers into the macro pins
+xbclk clk clk_root vio 0 sg13g2_buf_2
+xba0 a0 a0_h vio 0 sg13g2_buf_2
+xba1 a1 a1_h vio 0 sg13g2_buf_2
+xba2 a2 a2_h vio 0 sg13g2_buf_2
+xba3 a3 a3_h vio 0 sg13g2_buf_2
+xbd0 d0 d0_h vio 0 sg13g2_buf_2
+xbd1 d1 d1_h vio 0 sg13g2_buf_2
+xbd2 d2 d2_h vio 0 sg13g2_buf_2
+xbd3 d3 d3_h vio 0 sg13g2_buf_2
+xbd4 d4 d4_h vio 0 sg13g2_buf_2
+xbd5 d5 d5_h vio 0 sg13g2_buf_2
+xbd6 d6 d6_h vio 0 sg13g2_buf_2
+xbd7 d7 d7_h vio 0 sg13g2_buf_2
+xbd8 d8 d8_h vio 0 sg13g2_buf_2
+xbd9 d9 d9_h vio 0 sg13g2_buf_2
+xbd10 d10 d10_h vio 0 sg13g2_buf_2
+xbd11 d11 d11_h vio 0 sg13g2_buf_2
+xbd12 d12 d12_h vio 0 sg13g2_buf_2
+xbd13 d13 d13_h vio 0 sg13g2_buf_2
+xbd14 d14 d14_h vio 0 sg13g2_buf_2
+xbd15 d15 d15_h vio 0 sg13g2_buf_2
+xbwe we we_h vio 0 sg13g2_buf_2
+xbce ce ce_h vio 0 sg13g2_buf_2
+xbsleep sleep sleep_h vio 0 sg13g2_buf_2
+
+* the macro
+xdut clk a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 we ce sleep
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 bias_ok vdd vdda 0 wellsleep
+
+* DOUT into 20 fF of wire and the next stage's input
+cq0 q0 0 20f
+cq1 q1 0 20f
+cq2 q2 0 20f
+cq3 q3 0 20f
+cq4 q4 0 20f
+cq5 q5 0 20f
+cq6 q6 0 20f
+cq7 q7 0 20f
+cq8 q8 0 20f
+cq9 q9 0 20f
+cq10 q10 0 20f
+cq11 q11 0 20f
+cq12 q12 0 20f
+cq13 q13 0 20f
+cq14 q14 0 20f
+cq15 q15 0 20f
+* bias_ok into the controller's synchroniser
+cbias_ok bias_ok 0 2f
+
+* Power-up states. With every node starting at 0 V the cells and the output
+* latches ramp up balanced and resolve together after the ramp, which stops
+* the run with a time step too small. Lifting one side by 0.3 V, below any
+* junction's turn-on, starts every cell at 0 and every DOUT latch at 1.
+.ic v(xdut.xarr.xr0.xc0.qb)=0.3 v(xdut.xarr.xr0.xc1.qb)=0.3 v(xdut.xarr.xr0.xc2.qb)=0.3 v(xdut.xarr.xr0.xc3.qb)=0.3 v(xdut.xarr.xr0.xc4.qb)=0.3 v(xdut.xarr.xr0.xc5.qb)=0.3 v(xdut.xarr.xr0.xc6.qb)=0.3 v(xdut.xarr.xr0.xc7.qb)=0.3 v(xdut.xarr.xr0.xc8.qb)=0.3 v(xdut.xarr.xr0.xc9.qb)=0.3 v(xdut.xarr.xr0.xc10.qb)=0.3 v(xdut.xarr.xr0.xc11.qb)=0.3 v(xdut.xarr.xr0.xc12.qb)=0.3 v(xdut.xarr.xr0.xc13.qb)=0.3 v(xdut.xarr.xr0.xc14.qb)=0.3 v(xdut.xarr.xr0.xc15.qb)=0.3
+.ic v(xdut.xarr.xr1.xc0.qb)=0.3 v(xdut.xarr.xr1.xc1.qb)=0.3 v(xdut.xarr.xr1.xc2.qb)=0.3 v(xdut.xarr.xr1.xc3.qb)=0.3 v(xdut.xarr.xr1.xc4.qb)=0.3 v(xdut.xarr.xr1.xc5.qb)=0.3 v(xdut.xarr.xr1.xc6.qb)=0.3 v(xdut.xarr.xr1.xc7.qb)=0.3 v(xdut.xarr.xr1.xc8.qb)=0.3 v(xdut.xarr.xr1.xc9.qb)=0.3 v(xdut.xarr.xr1.xc10.qb)=0.3 v(xdut.xarr.xr1.xc11.qb)=0.3 v(xdut.xarr.xr1.xc12.qb)=0.3 v(xdut.xarr.xr1.xc13.qb)=0.3 v(xdut.xarr.xr1.xc14.qb)=0.3 v(xdut.xarr.xr1.xc15.qb)=0.3
+.ic v(xdut.xarr.xr2.xc0.qb)=0.3 v(xdut.xarr.xr2.xc1.qb)=0.3 v(xdut.xarr.xr2.xc2.qb)=0.3 v(xdut.xarr.xr2.xc3.qb)=0.3 v(xdut.xarr.xr2.xc4.qb)=0.3 v(xdut.xarr.xr2.xc5.qb)=0.3 v(xdut.xarr.xr2.xc6.qb)=0.3 v(xdut.xarr.xr2.xc7.qb)=0.3 v(xdut.xarr.xr2.xc8.qb)=0.3 v(xdut.xarr.xr2.xc9.qb)=0.3 v(xdut.xarr.xr2.xc10.qb)=0.3 v(xdut.xarr.xr2.xc11.qb)=0.3 v(xdut.xarr.xr2.xc12.qb)=0.3 v(xdut.xarr.xr2.xc13.qb)=0.3 v(xdut.xarr.xr2.xc14.qb)=0.3 v(xdut.xarr.xr2.xc15.qb)=0.3
+.ic v(xdut.xarr.xr3.xc0.qb)=0.3 v(xdut.xarr.xr3.xc1.qb)=0.3 v(xdut.xarr.xr3.xc2.qb)=0.3 v(xdut.xarr.xr3.xc3.qb)=0.3 v(xdut.xarr.xr3.xc4.qb)=0.3 v(xdut.xarr.xr3.xc5.qb)=0.3 v(xdut.xarr.xr3.xc6.qb)=0.3 v(xdut.xarr.xr3.xc7.qb)=0.3 v(xdut.xarr.xr3.xc8.qb)=0.3 v(xdut.xarr.xr3.xc9.qb)=0.3 v(xdut.xarr.xr3.xc10.qb)=0.3 v(xdut.xarr.xr3.xc11.qb)=0.3 v(xdut.xarr.xr3.xc12.qb)=0.3 v(xdut.xarr.xr3.xc13.qb)=0.3 v(xdut.xarr.xr3.xc14.qb)=0.3 v(xdut.xarr.xr3.xc15.qb)=0.3
+.ic v(xdut.xarr.xr4.xc0.qb)=0.3 v(xdut.xarr.xr4.xc1.qb)=0.3 v(xdut.xarr.xr4.xc2.qb)=0.3 v(xdut.xarr.xr4.xc3.qb)=0.3 v(xdut.xarr.xr4.xc4.qb)=0.3 v(xdut.xarr.xr4.xc5.qb)=0.3 v(xdut.xarr.xr4.xc6.qb)=0.3 v(xdut.xarr.xr4.xc7.qb)=0.3 v(xdut.xarr.xr4.xc8.qb)=0.3 v(xdut.xarr.xr4.xc9.qb)=0.3 v(xdut.xarr.xr4.xc10.qb)=0.3 v(xdut.xarr.xr4.xc11.qb)=0.3 v(xdut.xarr.xr4.xc12.qb)=0.3 v(xdut.xarr.xr4.xc13.qb)=0.3 v(xdut.xarr.xr4.xc14.qb)=0.3 v(xdut.xarr.xr4.xc15.qb)=0.3
+.ic v(xdut.xarr.xr5.xc0.qb)=0.3 v(xdut.xarr.xr5.xc1.qb)=0.3 v(xdut.xarr.xr5.xc2.qb)=0.3 v(xdut.xarr.xr5.xc3.qb)=0.3 v(xdut.xarr.xr5.xc4.qb)=0.3 v(xdut.xarr.xr5.xc5.qb)=0.3 v(xdut.xarr.xr5.xc6.qb)=0.3 v(xdut.xarr.xr5.xc7.qb)=0.3 v(xdut.xarr.xr5.xc8.qb)=0.3 v(xdut.xarr.xr5.xc9.qb)=0.3 v(xdut.xarr.xr5.xc10.qb)=0.3 v(xdut.xarr.xr5.xc11.qb)=0.3 v(xdut.xarr.xr5.xc12.qb)=0.3 v(xdut.xarr.xr5.xc13.qb)=0.3 v(xdut.xarr.xr5.xc14.qb)=0.3 v(xdut.xarr.xr5.xc15.qb)=0.3
+.ic v(xdut.xarr.xr6.xc0.qb)=0.3 v(xdut.xarr.xr6.xc1.qb)=0.3 v(xdut.xarr.xr6.xc2.qb)=0.3 v(xdut.xarr.xr6.xc3.qb)=0.3 v(xdut.xarr.xr6.xc4.qb)=0.3 v(xdut.xarr.xr6.xc5.qb)=0.3 v(xdut.xarr.xr6.xc6.qb)=0.3 v(xdut.xarr.xr6.xc7.qb)=0.3 v(xdut.xarr.xr6.xc8.qb)=0.3 v(xdut.xarr.xr6.xc9.qb)=0.3 v(xdut.xarr.xr6.xc10.qb)=0.3 v(xdut.xarr.xr6.xc11.qb)=0.3 v(xdut.xarr.xr6.xc12.qb)=0.3 v(xdut.xarr.xr6.xc13.qb)=0.3 v(xdut.xarr.xr6.xc14.qb)=0.3 v(xdut.xarr.xr6.xc15.qb)=0.3
+.ic v(xdut.xarr.xr7.xc0.qb)=0.3 v(xdut.xarr.xr7.xc1.qb)=0.3 v(xdut.xarr.xr7.xc2.qb)=0.3 v(xdut.xarr.xr7.xc3.qb)=0.3 v(xdut.xarr.xr7.xc4.qb)=0.3 v(xdut.xarr.xr7.xc5.qb)=0.3 v(xdut.xarr.xr7.xc6.qb)=0.3 v(xdut.xarr.xr7.xc7.qb)=0.3 v(xdut.xarr.xr7.xc8.qb)=0.3 v(xdut.xarr.xr7.xc9.qb)=0.3 v(xdut.xarr.xr7.xc10.qb)=0.3 v(xdut.xarr.xr7.xc11.qb)=0.3 v(xdut.xarr.xr7.xc12.qb)=0.3 v(xdut.xarr.xr7.xc13.qb)=0.3 v(xdut.xarr.xr7.xc14.qb)=0.3 v(xdut.xarr.xr7.xc15.qb)=0.3
+.ic v(xdut.xarr.xr8.xc0.qb)=0.3 v(xdut.xarr.xr8.xc1.qb)=0.3 v(xdut.xarr.xr8.xc2.qb)=0.3 v(xdut.xarr.xr8.xc3.qb)=0.3 v(xdut.xarr.xr8.xc4.qb)=0.3 v(xdut.xarr.xr8.xc5.qb)=0.3 v(xdut.xarr.xr8.xc6.qb)=0.3 v(xdut.xarr.xr8.xc7.qb)=0.3 v(xdut.xarr.xr8.xc8.qb)=0.3 v(xdut.xarr.xr8.xc9.qb)=0.3 v(xdut.xarr.xr8.xc10.qb)=0.3 v(xdut.xarr.xr8.xc11.qb)=0.3 v(xdut.xarr.xr8.xc12.qb)=0.3 v(xdut.xarr.xr8.xc13.qb)=0.3 v(xdut.xarr.xr8.xc14.qb)=0.3 v(xdut.xarr.xr8.xc15.qb)=0.3
+.ic v(xdut.xarr.xr9.xc0.qb)=0.3 v(xdut.xarr.xr9.xc1.qb)=0.3 v(xdut.xarr.xr9.xc2.qb)=0.3 v(xdut.xarr.xr9.xc3.qb)=0.3 v(xdut.xarr.xr9.xc4.qb)=0.3 v(xdut.xarr.xr9.xc5.qb)=0.3 v(xdut.xarr.xr9.xc6.qb)=0.3 v(xdut.xarr.xr9.xc7.qb)=0.3 v(xdut.xarr.xr9.xc8.qb)=0.3 v(xdut.xarr.xr9.xc9.qb)=0.3 v(xdut.xarr.xr9.xc10.qb)=0.3 v(xdut.xarr.xr9.xc11.qb)=0.3 v(xdut.xarr.xr9.xc12.qb)=0.3 v(xdut.xarr.xr9.xc13.qb)=0.3 v(xdut.xarr.xr9.xc14.qb)=0.3 v(xdut.xarr.xr9.xc15.qb)=0.3
+.ic v(xdut.xarr.xr10.xc0.qb)=0.3 v(xdut.xarr.xr10.xc1.qb)=0.3 v(xdut.xarr.xr10.xc2.qb)=0.3 v(xdut.xarr.xr10.xc3.qb)=0.3 v(xdut.xarr.xr10.xc4.qb)=0.3 v(xdut.xarr.xr10.xc5.qb)=0.3 v(xdut.xarr.xr10.xc6.qb)=0.3 v(xdut.xarr.xr10.xc7.qb)=0.3 v(xdut.xarr.xr10.xc8.qb)=0.3 v(xdut.xarr.xr10.xc9.qb)=0.3 v(xdut.xarr.xr10.xc10.qb)=0.3 v(xdut.xarr.xr10.xc11.qb)=0.3 v(xdut.xarr.xr10.xc12.qb)=0.3 v(xdut.xarr.xr10.xc13.qb)=0.3 v(xdut.xarr.xr10.xc14.qb)=0.3 v(xdut.xarr.xr10.xc15.qb)=0.3
+.ic v(xdut.xarr.xr11.xc0.qb)=0.3 v(xdut.xarr.xr11.xc1.qb)=0.3 v(xdut.xarr.xr11.xc2.qb)=0.3 v(xdut.xarr.xr11.xc3.qb)=0.3 v(xdut.xarr.xr11.xc4.qb)=0.3 v(xdut.xarr.xr11.xc5.qb)=0.3 v(xdut.xarr.xr11.xc6.qb)=0.3 v(xdut.xarr.xr11.xc7.qb)=0.3 v(xdut.xarr.xr11.xc8.qb)=0.3 v(xdut.xarr.xr11.xc9.qb)=0.3 v(xdut.xarr.xr11.xc10.qb)=0.3 v(xdut.xarr.xr11.xc11.qb)=0.3 v(xdut.xarr.xr11.xc12.qb)=0.3 v(xdut.xarr.xr11.xc13.qb)=0.3 v(xdut.xarr.xr11.xc14.qb)=0.3 v(xdut.xarr.xr11.xc15.qb)=0.3
+.ic v(xdut.xarr.xr12.xc0.qb)=0.3 v(xdut.xarr.xr12.xc1.qb)=0.3 v(xdut.xarr.xr12.xc2.qb)=0.3 v(xdut.xarr.xr12.xc3.qb)=0.3 v(xdut.xarr.xr12.xc4.qb)=0.3 v(xdut.xarr.xr12.xc5.qb)=0.3 v(xdut.xarr.xr12.xc6.qb)=0.3 v(xdut.xarr.xr12.xc7.qb)=0.3 v(xdut.xarr.xr12.xc8.qb)=0.3 v(xdut.xarr.xr12.xc9.qb)=0.3 v(xdut.xarr.xr12.xc10.qb)=0.3 v(xdut.xarr.xr12.xc11.qb)=0.3 v(xdut.xarr.xr12.xc12.qb)=0.3 v(xdut.xarr.xr12.xc13.qb)=0.3 v(xdut.xarr.xr12.xc14.qb)=0.3 v(xdut.xarr.xr12.xc15.qb)=0.3
+.ic v(xdut.xarr.xr13.xc0.qb)=0.3 v(xdut.xarr.xr13.xc1.qb)=0.3 v(xdut.xarr.xr13.xc2.qb)=0.3 v(xdut.xarr.xr13.xc3.qb)=0.3 v(xdut.xarr.xr13.xc4.qb)=0.3 v(xdut.xarr.xr13.xc5.qb)=0.3 v(xdut.xarr.xr13.xc6.qb)=0.3 v(xdut.xarr.xr13.xc7.qb)=0.3 v(xdut.xarr.xr13.xc8.qb)=0.3 v(xdut.xarr.xr13.xc9.qb)=0.3 v(xdut.xarr.xr13.xc10.qb)=0.3 v(xdut.xarr.xr13.xc11.qb)=0.3 v(xdut.xarr.xr13.xc12.qb)=0.3 v(xdut.xarr.xr13.xc13.qb)=0.3 v(xdut.xarr.xr13.xc14.qb)=0.3 v(xdut.xarr.xr13.xc15.qb)=0.3
+.ic v(xdut.xarr.xr14.xc0.qb)=0.3 v(xdut.xarr.xr14.xc1.qb)=0.3 v(xdut.xarr.xr14.xc2.qb)=0.3 v(xdut.xarr.xr14.xc3.qb)=0.3 v(xdut.xarr.xr14.xc4.qb)=0.3 v(xdut.xarr.xr14.xc5.qb)=0.3 v(xdut.xarr.xr14.xc6.qb)=0.3 v(xdut.xarr.xr14.xc7.qb)=0.3 v(xdut.xarr.xr14.xc8.qb)=0.3 v(xdut.xarr.xr14.xc9.qb)=0.3 v(xdut.xarr.xr14.xc10.qb)=0.3 v(xdut.xarr.xr14.xc11.qb)=0.3 v(xdut.xarr.xr14.xc12.qb)=0.3 v(xdut.xarr.xr14.xc13.qb)=0.3 v(xdut.xarr.xr14.xc14.qb)=0.3 v(xdut.xarr.xr14.xc15.qb)=0.3
+.ic v(xdut.xarr.xr15.xc0.qb)=0.3 v(xdut.xarr.xr15.xc1.qb)=0.3 v(xdut.xarr.xr15.xc2.qb)=0.3 v(xdut.xarr.xr15.xc3.qb)=0.3 v(xdut.xarr.xr15.xc4.qb)=0.3 v(xdut.xarr.xr15.xc5.qb)=0.3 v(xdut.xarr.xr15.xc6.qb)=0.3 v(xdut.xarr.xr15.xc7.qb)=0.3 v(xdut.xarr.xr15.xc8.qb)=0.3 v(xdut.xarr.xr15.xc9.qb)=0.3 v(xdut.xarr.xr15.xc10.qb)=0.3 v(xdut.xarr.xr15.xc11.qb)=0.3 v(xdut.xarr.xr15.xc12.qb)=0.3 v(xdut.xarr.xr15.xc13.qb)=0.3 v(xdut.xarr.xr15.xc14.qb)=0.3 v(xdut.xarr.xr15.xc15.qb)=0.3
+.ic v(xdut.xsa0.na)=0.3 v(xdut.xsa1.na)=0.3 v(xdut.xsa2.na)=0.3 v(xdut.xsa3.na)=0.3 v(xdut.xsa4.na)=0.3 v(xdut.xsa5.na)=0.3 v(xdut.xsa6.na)=0.3 v(xdut.xsa7.na)=0.3 v(xdut.xsa8.na)=0.3 v(xdut.xsa9.na)=0.3 v(xdut.xsa10.na)=0.3 v(xdut.xsa11.na)=0.3 v(xdut.xsa12.na)=0.3 v(xdut.xsa13.na)=0.3 v(xdut.xsa14.na)=0.3 v(xdut.xsa15.na)=0.3

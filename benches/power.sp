@@ -1,0 +1,19 @@
+* power: alternating writes and reads of complementary words at 100 MHz through the controller
+
+.include $ROOT/cells/wellsleep.sp
+.include $ROOT/benches/host/harness.sp
+.model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/host/wellsleep_host.vvp" "+power"] delay={clock_to_q}
+
+.control
+* XSPICE parts would cut trtol to 1 for the whole deck, which triples the
+* time points of the macro; the bridges set their own breakpoints anyway.
+set xtrtol=7
+save clk mark done vdd vdda i(vdd) i(vdda)
+tran 10p 490n 0 5n uic
+let power = -(v(vdd) * i(vdd) + v(vdda) * i(vdda))
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(vdd) v(clk) v(mark) v(done) power
+.endc
+
+.end

@@ -1,0 +1,18 @@
+* read: complementary words written and read back to back through the controller
+
+.include $ROOT/cells/wellsleep.sp
+.include $ROOT/benches/host/harness.sp
+.model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/host/wellsleep_host.vvp" "+read"] delay={clock_to_q}
+
+.control
+* XSPICE parts would cut trtol to 1 for the whole deck, which triples the
+* time points of the macro; the bridges set their own breakpoints anyway.
+set xtrtol=7
+save clk ce we mark done vdd v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+tran 10p 440n 0 5n uic
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(vdd) v(clk) v(ce) v(we) v(mark) v(done) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.endc
+
+.end

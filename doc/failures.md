@@ -19,3 +19,9 @@ With the first-cut bias generator, the whole macro's DC operating point fails gm
 
 ## Read butterfly bench lost its bitline figure
 The read noise-margin deck computed the bitline droop from `v(bl)` after its second DC sweep, when the first sweep's vectors were no longer the current plot, and ngspice stopped with an error. The droop is now taken from the named plots `dc1` and `dc2`.
+
+## Host clock in Icarus ran ahead of the analog time step
+The first host made its own clock with Verilog delays. d_cosim runs Icarus up to the end of each analog step, and when ngspice then shortened a step that Icarus had already passed, the run stopped with "time reversal" at the first clock edge. The clock is now an XSPICE gate that inverts its own output after 5 ns, enabled by the host's `run` output, so the host only reacts to its inputs.
+
+## Balanced cells at power-up stopped the macro benches
+Ramped from 0 V with `uic`, every cell and DOUT latch came up balanced near 0.55 V and stayed there until the first clock edge, when they all resolved at once and the transient stopped with a time step of 6e-21 s at 305 ns (tt). The harness now lifts one side of each cell and latch by 0.3 V with `.ic`, so every cell starts at 0 and every DOUT at 1.
