@@ -9,7 +9,7 @@ YOSYS ?= yosys
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_1p20V_25C
 
-.PHONY: all build function check test test-ctrl test-snm test-host test-macro sweeps clean
+.PHONY: all build function check test test-ctrl test-snm test-host test-macro test-window sweeps clean
 
 all: function
 
@@ -36,7 +36,7 @@ check: build test
 	  signoff run $$config || exit 1; \
 	done
 
-test: test-ctrl test-snm test-host test-macro
+test: test-ctrl test-snm test-host test-macro test-window
 
 test-ctrl: build/ctrl/wellsleep_ctrl_tb.log build/ctrl/wellsleep_ctrl_reset_tb.log
 
@@ -78,6 +78,15 @@ build/host/wellsleep_host_tb.vvp: rtl/wellsleep_ctrl.sv benches/host/wellsleep_h
 
 test-macro:
 	$(PYTHON) -m unittest discover -s tests/macro -v
+
+test-window:
+	$(PYTHON) -m unittest discover -s tests/window -v
+
+# Retention window of the bit cell at every corner, about 6 minutes of ngspice
+# CPU on two cores. Rewrites doc/window.csv and doc/window.png.
+sweeps:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) sweeps/window.py
 
 clean:
 	rm -rf build spec
