@@ -26,8 +26,8 @@ xc3 d g s b biasgen_pcol4
 
 * PFET replica diode, two columns of eight pull-ups
 * Eight in series rather than the cell's own 4 x 4 sets the current density
-* near 100 nA per cell at ff, 70 C from a 2 nA bias, so each diode drops about
-* a threshold there instead of 0.15 V.
+* well above the off-current at ff, 70 C from a 1 to 2 nA bias, so each diode
+* drops about a threshold there instead of 0.15 V.
 .subckt biasgen_pdiode s d b
 xa0 na d s  b biasgen_pcol4
 xa1 d  d na b biasgen_pcol4
@@ -35,12 +35,22 @@ xb0 nb d s  b biasgen_pcol4
 xb1 d  d nb b biasgen_pcol4
 .ends biasgen_pdiode
 
-* NFET replica diode, two columns of eight pull-downs, bodies on the substrate
+* NFET replica diode, six columns of eight pull-downs, bodies on the substrate
+* Six columns rather than two lower the density, so that A2 leaves about 0.54 V
+* across the cells at ff, 1.32 V, 70 C.
 .subckt biasgen_ndiode d s b
 xa0 d  d na b biasgen_ncol4
 xa1 na d s  b biasgen_ncol4
 xb0 d  d nb b biasgen_ncol4
 xb1 nb d s  b biasgen_ncol4
+xc0 d  d nc b biasgen_ncol4
+xc1 nc d s  b biasgen_ncol4
+xd0 d  d nd b biasgen_ncol4
+xd1 nd d s  b biasgen_ncol4
+xe0 d  d ne b biasgen_ncol4
+xe1 ne d s  b biasgen_ncol4
+xf0 d  d nf b biasgen_ncol4
+xf1 nf d s  b biasgen_ncol4
 .ends biasgen_ndiode
 
 .subckt biasgen sleep sramvss bias_ok vdd vdda vss
@@ -79,17 +89,19 @@ xmirrorg vg vn vss vss biasgen_ncol4
 xmirrorp vp vn vss vss biasgen_ncol4
 
 * start-up
-* The MIM capacitor lifts start with the supply ramp, and the off pull-up
-* holds it there on a slow ramp. While start is high the follower lifts vn,
-* which turns on every mirror and through them the reference. Once it runs,
-* its copy pulls start low and only the pull-up's off-current remains.
-* A MOS capacitor would leak about 0.4 nA through its gate at ff, 70 C,
-* more than the copy sinks.
-xstartcap vdda start cap_cmim w=7u l=7u
-xstartleak start vdda vdda vdda sg13_lv_pmos w=0.15u l=0.50u
-xstartsense start vn ns vss biasgen_ncol4
-xstartsense1 ns vn vss vss biasgen_ncol4
-xinject vdda start vn vss sg13_lv_nmos w=0.30u l=0.13u
+* The reference also has a dead state with vg near vdda, which a ramp from 0 V
+* reaches at ss. While start is low the injector drives vn, and so every
+* mirror, hard. Release comes from a copy of the stack device on vg, which
+* only conducts once the mirrors have pulled the large vg node down. Its
+* 7 to 14 nA is 200 times the leak at ff, 70 C. The leak has its gate on its
+* source, so it tracks the copy's own off-current at every corner.
+* The capacitor keeps start low while the supply ramps. Without it the gate
+* coupling of the injector lifted start with the supply at ss, and the
+* reference took milliseconds to come up.
+xstartcopy start vg vdda vdda sg13_lv_pmos w=0.15u l=10u
+xstartleak vss start start vdda sg13_lv_pmos w=0.15u l=0.5u
+xinject vn start vdda vdda biasgen_pcol4
+xstartcap start vss cap_cmim w=4.5u l=4.5u
 
 * PFET replica stack and P1
 xpstack0 vdda pa vdda biasgen_pdiode
@@ -126,32 +138,34 @@ xclamp2g vss g2 sramvss vdda biasgen_p4x4
 xclamp2h vss g2 sramvss vdda biasgen_p4x4
 
 * settle timer
-* A quarter-size copy of the reference charges the timer capacitor, so the
-* delay tracks the clamp gates' C dV / I_b at every corner.
+* A quarter of the reference current charges the capacitor from the release,
+* so the delay tracks the clamp gates' C dV / I_b. The 6 x 6 um capacitor puts
+* bias_ok at three times their settling at tt, ff, sf and fs, and more at ss.
 xtimersrc0 tm0 vp vdda vdda biasgen_pcol4
 xtimersrc1 tm1 vp tm0 vdda biasgen_pcol4
 xtimersrc2 tm2 vp tm1 vdda biasgen_pcol4
 xtimersrc3 timer vp tm2 vdda biasgen_pcol4
-xtimercap timer vss cap_cmim w=10u l=10u
-xtimerrst0 timer start nr0 vss sg13_lv_nmos w=0.15u l=0.13u
-xtimerrst1 nr0 start nr1 vss sg13_lv_nmos w=0.15u l=0.13u
-xtimerrst2 nr1 start vss vss sg13_lv_nmos w=0.15u l=0.13u
+xtimercap timer vss cap_cmim w=6u l=6u
+xtimerrst timer startb vss vss biasgen_ncol4
+xstinvp startb start vdd vdd sg13_lv_pmos w=0.15u l=0.5u
+xstinvn startb start vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* bias_ok = timer done and start low
-xtinvn timerb timer vss vss sg13_lv_nmos w=0.30u l=0.13u
-xtinvp timerb timer vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-xokn0 bias_ok start vss vss sg13_lv_nmos w=0.30u l=0.13u
-xokn1 bias_ok timerb vss vss sg13_lv_nmos w=0.30u l=0.13u
-xokp0 nok start vdd vdd sg13_lv_pmos w=0.60u l=0.13u
-xokp1 bias_ok timerb nok vdd sg13_lv_pmos w=0.60u l=0.13u
+* bias_ok
+* Long pull-ups and a stacked pull-down keep the gates' leakage on vdd near
+* 0.3 nA at ff, 70 C.
+xtinvp timerb timer vdd vdd sg13_lv_pmos w=0.15u l=0.5u
+xtinvn timerb timer vss vss sg13_lv_nmos w=0.15u l=0.13u
+xokp bias_ok timerb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xokn0 bias_ok timerb nok vss sg13_lv_nmos w=0.15u l=0.13u
+xokn1 nok timerb vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * footer driver
-xdrv0n sleepb sleep vss vss sg13_lv_nmos w=0.30u l=0.13u
-xdrv0p sleepb sleep vdd vdd sg13_lv_pmos w=0.60u l=0.13u
-xdrv1n sleepd sleepb vss vss sg13_lv_nmos w=0.60u l=0.13u
-xdrv1p sleepd sleepb vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=2
-xdrv2n footgate sleepd vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-xdrv2p footgate sleepd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+* One stage, so that only the stacked pull-up leaks in sleep (2.8 nA at ff,
+* 70 C against 17 nA for the three-stage driver). Two 4 um devices in series
+* still lift the footer gates to 90% within 0.5 ns at ss, 1.08 V, 0 C.
+xfdrvn footgate sleep vss vss sg13_lv_nmos w=1u l=0.13u
+xfdrvp0 nfd sleep vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xfdrvp1 footgate sleep nfd vdd sg13_lv_pmos w=4u l=0.13u ng=4
 
 * two-high wake footer
 * Two in series, each 25 um, keep SramVSS near 32 mV under a 475 uA row read
