@@ -10,58 +10,19 @@
 set xtrtol=7
 save clk ce we sleep waiting done vdd vdda v(xdut.sramvss) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 let half = supply / 2
-let checkpoint = 100e-6
-let limit = 40e-3
-let reference_time = -1
-let reference_level = 0
-let released = 0
-let wake_time = 0
-let settled = 0
 
-* The transient pauses at every checkpoint. While the host holds the clock in
-* sleep, the dwell ends once SramVSS has moved less than 1 mV since the last
-* checkpoint, and the deck toggles resume to wake the macro.
-let next = checkpoint
-stop when time > $&next
+* one run to the host's end, never paused, since a resumed transient flipped
+* every cell of the sleeping array at ss
+stop when v(done) > $&half
 tran 1n 40m 0 10u uic
-while 1
-  let last = length(time) - 1
-  let now = time[last]
-  if v(done)[last] > half
-    break
-  end
-  if now > limit - checkpoint
-    echo "wake: the host did not finish within the run"
-    break
-  end
-  if v(waiting)[last] > half and released = 0
-    let level = v(xdut.sramvss)[last]
-    if reference_time < 0
-      let reference_time = now
-      let reference_level = level
-    else
-      if abs(level - reference_level) < 1e-3
-        let wake_time = now
-        let settled = level
-        let released = 1
-        alter vresume dc = $&supply
-      else
-        let reference_time = now
-        let reference_level = level
-      end
-    end
-  else
-    let reference_time = -1
-  end
-  let next = now + checkpoint
-  delete all
-  stop when time > $&next
-  resume
-end
-
-if released = 1
+let last = length(time) - 1
+if v(done)[last] < half
+  echo "wake: the host did not finish within the run"
+else
   meas tran sleep_start when v(sleep)=half rise=1
-  let dwell_us = (wake_time - sleep_start) * 1e6
+  meas tran release when v(waiting)=half fall=1
+  meas tran settled find v(xdut.sramvss) at=release
+  let dwell_us = (release - sleep_start) * 1e6
   let sramvss_mv = settled * 1e3
   print dwell_us sramvss_mv
 end

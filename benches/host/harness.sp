@@ -26,17 +26,28 @@ vio vio 0 pwl(0 0 {ramp} {vdd})
 aclock_gate [run_d ~clk_root_d] clk_root_d clock_gate
 .model clock_gate d_and rise_delay=5n fall_delay=5n
 
-* host inputs: the controller clock behind its tree, start, bias_ok, resume and q
+* Sleep dwell monitor, a bench instrument that loads nothing. While asleep the
+* trail follows SramVSS through a 100 us RC, so SramVSS leads it by about what
+* it rises in 100 us, and rising is high above 1 mV. While awake the trail
+* follows within 0.1 us, so it starts each sleep from the awake level. Only a
+* rise counts, because SramVSS first dips below the trail as the footer turns
+* off, and the crossing back would look settled.
+btrail 0 trail i = (v(xdut.sramvss) - v(trail)) / (v(sleep) > {vdd/2} ? 100k : 100)
+ctrail trail 0 1n
+brising rising 0 v = min(2, max(0, 1000 * (v(xdut.sramvss) - v(trail))))
+arising [rising] [rising_d] rising_adc
+.model rising_adc adc_bridge in_low=1 in_high=1 rise_delay=10p fall_delay=10p
+
+* host inputs: the controller clock behind its tree, start, bias_ok, rising and q
 aclock [clk] [clk_ctrl_d] clock_adc
 .model clock_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay={clock_tree} fall_delay={clock_tree}
 vstart start 0 pwl(0 0 290n 0 300n {vdd})
-vresume resume 0 0
-ain [start bias_ok resume q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
-+ [start_d bias_ok_d resume_d q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d] input_adc
+ain [start bias_ok q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
++ [start_d bias_ok_d q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d] input_adc
 .model input_adc adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
 
 * host and controller, whose register outputs leave after clock_to_q
-ahost [clk_ctrl_d start_d bias_ok_d resume_d q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d]
+ahost [clk_ctrl_d start_d bias_ok_d rising_d q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d]
 + [run_d a3_d a2_d a1_d a0_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
 + we_d ce_d sleep_d waiting_d mark_d done_d] host
 

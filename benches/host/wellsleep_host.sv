@@ -4,9 +4,9 @@
 // drives the controller as a host would and checks every read of the macro against
 // the words that it wrote, one edge after the access. A plusarg picks the sequence
 // (+function, +read, +wake or +power). The deck's clock runs while run is high. It
-// stops while the host waits for bias_ok and while the macro sleeps, and the deck
-// ends each sleep by toggling resume once SramVSS has settled. The host prints
-// bit_errors only when every read of its sequence has been checked.
+// stops while the host waits for bias_ok and while the macro sleeps, and each sleep
+// ends once the deck's monitor has seen SramVSS rise and then settle. The host
+// prints bit_errors only when every read of its sequence has been checked.
 //
 // The host has no delays of its own and acts only on its inputs, because d_cosim
 // can't take back a step that Icarus has already run past.
@@ -14,7 +14,7 @@ module wellsleep_host (
   input  logic        clk_ctrl,
   input  logic        start,
   input  logic        bias_ok,
-  input  logic        resume,
+  input  logic        rising,
   input  logic [15:0] q,
   output logic        run,
   output logic [3:0]  a_q,
@@ -134,13 +134,11 @@ module wellsleep_host (
     stop_clock();
   endtask
 
-  // Hold the clock while asleep until the deck toggles resume
+  // Hold the clock while asleep until SramVSS has risen and settled
   task automatic dwell();
-    logic level;
-
-    level = resume;
     waiting = 1'b1;
-    wait (resume !== level);
+    wait (rising === 1'b1);
+    wait (rising === 1'b0);
     waiting = 1'b0;
     start_clock();
   endtask

@@ -15,7 +15,7 @@ module wellsleep_host_tb;
   logic        clk_ctrl;
   logic        start = 1'b0;
   logic        bias_ok = 1'b0;
-  logic        resume = 1'b0;
+  logic        rising = 1'b0;
   logic [15:0] q = 16'h0000;
   wire         run;
   logic        clk_root = 1'b0;
@@ -29,7 +29,7 @@ module wellsleep_host_tb;
   wire         done;
 
   wellsleep_host host (
-    .clk_ctrl, .start, .bias_ok, .resume, .q, .run, .a_q, .d_q, .we_q, .ce_q, .sleep,
+    .clk_ctrl, .start, .bias_ok, .rising, .q, .run, .a_q, .d_q, .we_q, .ce_q, .sleep,
     .waiting, .mark, .done
   );
 
@@ -77,11 +77,15 @@ module wellsleep_host_tb;
     bias_ok = 1'b1;
   end
 
-  always @(posedge waiting) begin
+  // SramVSS rises from the sleep edge until it settles
+  always @(posedge sleep) begin
+    rising = 1'b1;
     #(SETTLE);
-    wakes++;
-    resume = ~resume;
+    rising = 1'b0;
   end
+
+  always @(negedge waiting)
+    wakes++;
 
   int failures = 0;
 

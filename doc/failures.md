@@ -25,3 +25,9 @@ The first host made its own clock with Verilog delays. d_cosim runs Icarus up to
 
 ## Balanced cells at power-up stopped the macro benches
 Ramped from 0 V with `uic`, every cell and DOUT latch came up balanced near 0.55 V and stayed there until the first clock edge, when they all resolved at once and the transient stopped with a time step of 6e-21 s at 305 ns (tt). The harness now lifts one side of each cell and latch by 0.3 V with `.ic`, so every cell starts at 0 and every DOUT at 1.
+
+## Paused transient flipped the sleeping array
+The first function and wake decks paused the transient every 100 us to check SramVSS and then resumed it. At ss, 1.08 V, 0 C the first step after one such resume, 250 us into the sleep with SramVSS at 82 mV, flipped every cell of the array to 0, and the reads after the wake returned 0x0000 (16 bit errors). The same dwell run straight through keeps every bit. The decks now run one transient to the host's end, and a monitor in the harness ends the dwell.
+
+## Dwell ended at the footer's dip
+The first dwell monitor took the size of SramVSS's change over 100 us either way. As the footer turns off, SramVSS dips about 30 mV below the trail and then crosses it on the way up, so the monitor read it as settled and the wake bench released the macro 47 us into the sleep at -6 mV. Only a rise now counts, and the host waits for a rise before it waits for the settled level.
