@@ -9,7 +9,7 @@ YOSYS ?= yosys
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_1p20V_25C
 
-.PHONY: all build function check test test-ctrl test-snm test-host test-macro test-window sweeps clean
+.PHONY: all build function check test test-ctrl test-snm test-host test-macro test-window test-startup sweeps clean
 
 all: function
 
@@ -36,7 +36,7 @@ check: build test
 	  signoff run $$config || exit 1; \
 	done
 
-test: test-ctrl test-snm test-host test-macro test-window
+test: test-ctrl test-snm test-host test-macro test-window test-startup
 
 test-ctrl: build/ctrl/wellsleep_ctrl_tb.log build/ctrl/wellsleep_ctrl_reset_tb.log
 
@@ -81,6 +81,9 @@ test-macro:
 
 test-window:
 	$(PYTHON) -m unittest discover -s tests/window -v
+
+test-startup:
+	$(PYTHON) -m unittest discover -s tests/startup -v
 
 # Retention window of the bit cell at every corner, about 6 minutes of ngspice
 # CPU on two cores. Rewrites doc/window.csv and doc/window.png.

@@ -140,7 +140,7 @@ xclamp2h vss g2 sramvss vdda biasgen_p4x4
 * settle timer
 * A quarter of the reference current charges the capacitor from the release,
 * so the delay tracks the clamp gates' C dV / I_b. The 6 x 6 um capacitor puts
-* bias_ok at three times their settling at tt, ff, sf and fs, and more at ss.
+* bias_ok at twice their settling at ff and 7 to 25 times at the other corners.
 xtimersrc0 tm0 vp vdda vdda biasgen_pcol4
 xtimersrc1 tm1 vp tm0 vdda biasgen_pcol4
 xtimersrc2 tm2 vp tm1 vdda biasgen_pcol4
