@@ -31,3 +31,12 @@ The first function and wake decks paused the transient every 100 us to check Sra
 
 ## Dwell ended at the footer's dip
 The first dwell monitor took the size of SramVSS's change over 100 us either way. As the footer turns off, SramVSS dips about 30 mV below the trail and then crosses it on the way up, so the monitor read it as settled and the wake bench released the macro 47 us into the sleep at -6 mV. Only a rise now counts, and the host waits for a rise before it waits for the settled level.
+
+## Nodesets left the hold bench's array metastable
+The first hold deck wrote the array's checkerboard with `.nodeset`. Gmin stepping dropped the nodesets, and every cell came out at its metastable point with both nodes near 0.9 V at tt, so the array drew 1.9 uA into SramVSS and lifted it to 0.57 V. A current between the two storage nodes (100 nA) still left 9 cells flipped and 3 metastable, and at 10 uA the release sweep failed to converge between steps, so ngspice restarted gmin stepping and lost the states again. The write current now enters only the high node, returns to vdda through the on pull-up, and a DC sweep releases it to zero. The post script fails the run unless every load cell holds its data at the last point.
+
+## Whole array in the hold bench
+With the 256-cell array on the generator, a hold sample took 1.5 to 11 minutes of CPU at tt, and the operating point at ss was still in gmin stepping after 7 minutes, since every iteration evaluates some 2000 devices and each butterfly sweep began with a fresh operating point. The generator is now loaded with 16 load cells of 16 fingers each, which settle within 1.3 mV of the full array at tt and 0.1 mV at ff, and the generator and load are switched off before the butterfly, so a sample costs about 12 s.
+
+## Hold samples without an operating point
+Under mismatch some samples of the bias generator have no operating point that ngspice can find: at tt, seeds 19 and 22 failed dynamic gmin, true gmin and source stepping, and fell back to the transient operating point, which the hold bench refuses. Gmin steps in factors of 2 recover both, but seed 13 then fails the same way. A supply-ramp sweep instead lost 12 of 30 samples, because it cannot follow the reference's start-up. Not fixed: the generator needs an operating point that converges under mismatch.
