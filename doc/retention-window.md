@@ -42,3 +42,40 @@ Per cell at a retention voltage of 0.6 V, in pA, from doc/window.csv:
 | fs | 2.47 | 11.9 | 0.70 | 15.9 | 4.1 nA |
 
 Note that the off pull-up barely moves with retention. At ff it carries 66 pA at 0.2 V and 68 pA at the full rail, because the 0.50 um pull-up shows almost no DIBL in the kit's model, so sleep cuts only the NFET paths. The bitline current at low retention is the bitline junction alone, and it rises only in the last 0.2 V below the rail, where the access device's gate-source voltage comes back to zero. At ff the array's full-rail leakage is 187.5 nA, and its floor is the pull-ups' 17 nA. The threefold reduction holds below 1.0 V of retention. No retention voltage gives the tenfold stretch figure, because the array alone still draws 19 nA at 0.2 V, more than a tenth of 187.5 nA.
+
+## The hold bench
+
+The hold row runs benches/hold.sp at every corner with 30 mismatch samples, and the bias generator's devices are sampled with the rest. The deck puts the sleeping generator on a stand-in for the array (below), holds every wordline low and every bitline at vdd through kit buffers, and finds the settled SramVSS as a DC operating point. Each load cell's high node takes a write current while the operating point is found, and a DC sweep then releases it to zero, because nodesets alone left the cells metastable. The cell under test sits beside the load on its own supply, with its vssm held at the settled SramVSS, and its butterfly (wordline low, bitlines at vdd) is measured as in the read bench. The generator and the load are turned off for the butterfly, so each sweep starts from a trivial operating point. benches/hold.py fails a run whose operating point fell back to ngspice's transient one, or whose load cells lost their checkerboard, and otherwise prints `snm_mv`. The deck prints `sramvss_v`, `a1_v`, `a2_v`, the clamp gates `g1_v` and `g2_v`, and `array_na`, the current that the load sinks into SramVSS.
+
+A sample costs 9 to 25 s of CPU (fs 9 s, ff 13 s, tt and sf 16 s, ss 25 s, the last raised by its failing samples), against several minutes with the full array.
+
+## The array stand-in
+
+The whole array on the generator costs about ten times more per Newton iteration, and its operating point at ss was still in gmin stepping after 7 minutes. So the generator is loaded with 16 load cells, each with the devices of 16 bit cells as 16 fingers, which keep the cell's W and L per finger. Eight load cells hold q high and eight q low.
+
+We checked the stand-in once against the full array with nominal models, outside CI. The transient runs the whole array and the generator from a supply ramp (10 us), with the footer opened at 20 us, for 4 ms at tt and 0.5 ms at ff.
+
+| Corner | Full array, transient end | Full array, operating point | Stand-in, operating point | Difference |
+|---|---|---|---|---|
+| tt, 1.2 V, 25 C | 0.41882 V at 4 ms (within 1 mV from 386 us) | 0.41882 V | 0.41751 V | 1.3 mV |
+| ff, 1.32 V, 70 C | 0.77945 V at 0.5 ms (within 1 mV from 44 us) | 0.77945 V | 0.77941 V | 0.04 mV |
+
+The stand-in draws slightly less than the array at tt (0.597 against 0.620 nA), because its shared finger diffusions leak less. Under mismatch the array's mean leakage also rises by up to 11% over the nominal one (sf, from the sweep's `array_mismatch_na`), while a 16-finger device averages its own mismatch, so the stand-in may sit up to about 4 mV low at sf. Both are far inside the 10 mV allowed.
+
+## Where the generator puts each corner
+
+From `signoff sim signoff/wellsleep.toml hold --corner NAME` with the current bias generator, 30 samples a corner. Means and sigmas are over the samples that found an operating point.
+
+| Corner | Samples | SramVSS mean, sigma (V) | SramVSS range (V) | Retention (V) | A1, A2 (V) | Hold SNM mean, sigma (mV) | Mean - 3 sigma (mV) |
+|---|---|---|---|---|---|---|---|
+| tt, 1.2 V, 25 C | 29 | 0.430, 0.071 | 0.324 to 0.584 | 0.770 | 0.558, 0.519 | 326.5, 34.7 | 222.5 |
+| ss, 1.08 V, 0 C | 25 | 0.309, 0.011 | 0.302 to 0.347 | 0.771 | 0.394, 0.374 | 337.6, 9.2 | 310.0 |
+| ff, 1.32 V, 70 C | 28 | 0.779, 0.059 | 0.656 to 0.873 | 0.541 | 0.895, 0.784 | 198.7, 31.1 | 105.4 |
+| sf, 1.08 V, 0 C | 28 | 0.312, 0.059 | 0.265 to 0.501 | 0.769 | 0.506, 0.360 | 309.4, 35.6 | 202.6 |
+| fs, 1.08 V, 70 C | 30 | 0.415, 0.047 | 0.347 to 0.501 | 0.665 | 0.454, 0.558 | 271.9, 19.8 | 212.6 |
+
+The NFET stack (A2) is the lower one at tt, ss, ff and sf, and the PFET stack (A1) at fs, as the replica scheme intends. At ss the clamp gates bottom out (g1 and g2 near 10 mV) and SramVSS settles at the clamps' own source-gate voltage at the array's 64 pA. Every corner lands well inside the window: the retention voltages of 0.54 to 0.77 V sit above every hold edge and, at ff, below both leakage edges.
+
+The spread of SramVSS is the weak point. Its sigma is 47 to 71 mV at tt, ff, sf and fs, twice the architecture's 35 mV budget, and it follows A1 and A2 (sigma up to 65 and 54 mV at tt, 82 mV for A1 at sf). With the measured spread in place of the budget, the sweep moves the hold edge to 0.449 V at tt, 0.293 V at ss, 0.436 V at ff, 0.480 V at sf and 0.334 V at fs, and it predicts the bench's mean and mean - 3 sigma within 5 mV at every corner (at ff, 199.2 and 107.6 mV against 198.7 and 105.4 mV). ff keeps the least margin, so its retention must not drop below about 0.44 V (SramVSS 0.88 V) while the spread stays this large.
+
+Some samples find no operating point at all: 1 of 30 at tt, 5 at ss, 2 at sf and 2 at ff fail dynamic gmin, true gmin and source stepping alike. ngspice's transient fallback is not a settled level, so the bench refuses it, and the row is not measured at those four corners. Gmin steps in factors of 2 (`.option gminfactor=2`) recovered two such samples at tt but lost the two at ff that the default steps had found, and a supply-ramp sweep lost 12 of 30 at tt, since it cannot follow the reference's start-up. The generator needs an operating point that converges under mismatch, and replica stacks whose mismatch stays near the 35 mV budget.
