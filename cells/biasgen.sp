@@ -138,14 +138,13 @@ xclamp2g vss g2 sramvss vdda biasgen_p4x4
 xclamp2h vss g2 sramvss vdda biasgen_p4x4
 
 * settle timer
-* A quarter of the reference current charges the capacitor from the release,
-* so the delay tracks the clamp gates' C dV / I_b. The 6 x 6 um capacitor puts
-* bias_ok at twice their settling at ff and 7 to 25 times at the other corners.
-xtimersrc0 tm0 vp vdda vdda biasgen_pcol4
-xtimersrc1 tm1 vp tm0 vdda biasgen_pcol4
-xtimersrc2 tm2 vp tm1 vdda biasgen_pcol4
-xtimersrc3 timer vp tm2 vdda biasgen_pcol4
-xtimercap timer vss cap_cmim w=6u l=6u
+* A copy of the reference current charges the capacitor from the release, so
+* the delay tracks the clamp gates' C dV / I_b. One column rather than four
+* in series lets the timer reach the rail, which keeps the inverter's
+* pull-up off in sleep. With four, the timer still sat 0.19 V below vdda
+* 0.3 ms after tripping at ff, 70 C, and the inverter drew 7.6 nA.
+xtimersrc timer vp vdda vdda biasgen_pcol4
+xtimercap timer vss cap_cmim w=12u l=12u
 xtimerrst timer startb vss vss biasgen_ncol4
 xstinvp startb start vdd vdd sg13_lv_pmos w=0.15u l=0.5u
 xstinvn startb start vss vss sg13_lv_nmos w=0.15u l=0.13u
