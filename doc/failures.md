@@ -39,4 +39,4 @@ The first hold deck wrote the array's checkerboard with `.nodeset`. Gmin steppin
 With the 256-cell array on the generator, a hold sample took 1.5 to 11 minutes of CPU at tt, and the operating point at ss was still in gmin stepping after 7 minutes, since every iteration evaluates some 2000 devices and each butterfly sweep began with a fresh operating point. The generator is now loaded with 16 load cells of 16 fingers each, which settle within 1.3 mV of the full array at tt and 0.1 mV at ff, and the generator and load are switched off before the butterfly, so a sample costs about 12 s.
 
 ## Hold samples without an operating point
-Under mismatch some samples of the bias generator have no operating point that ngspice can find: at tt, seeds 19 and 22 failed dynamic gmin, true gmin and source stepping, and fell back to the transient operating point, which the hold bench refuses. Gmin steps in factors of 2 recover both, but seed 13 then fails the same way, and so do seeds 3 and 17 at ff, which the default steps had found. A supply-ramp sweep instead lost 12 of 30 samples, because it cannot follow the reference's start-up. Not fixed: the generator needs an operating point that converges under mismatch.
+Under mismatch some samples of the bias generator have no operating point that ngspice can find: at tt, seeds 19 and 22 failed dynamic gmin, true gmin and source stepping, and fell back to the transient operating point, which the hold bench refuses. Gmin steps in factors of 2 recover both, but seed 13 then fails the same way. A supply-ramp sweep instead lost 12 of 30 samples, because it cannot follow the reference's start-up. Not fixed: the generator needs an operating point that converges under mismatch.

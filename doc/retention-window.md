@@ -17,7 +17,7 @@ The edges of the window use these rules:
 
 ## The window
 
-Retention voltages in volts, from `make sweeps`. Only the ff corner carries sleep-current rows, so its leakage edges are the binding ones. At the other corners the array leaks less than the generator's budget, and no threefold reduction exists to lose.
+Retention voltages in volts, from `make sweeps`. Only the ff corner carries sleep-current rows, so its leakage edges are the binding ones. At the other corners even the array's full-rail leakage is below three times the generator's 20 nA budget, so no retention voltage gives a threefold reduction there, and no row asks for one.
 
 | Corner | leakage_max | reduction_max | hold_min | hold_min_generator |
 |---|---|---|---|---|
@@ -70,12 +70,12 @@ From `signoff sim signoff/wellsleep.toml hold --corner NAME` with the current bi
 |---|---|---|---|---|---|---|---|
 | tt, 1.2 V, 25 C | 29 | 0.430, 0.071 | 0.324 to 0.584 | 0.770 | 0.558, 0.519 | 326.5, 34.7 | 222.5 |
 | ss, 1.08 V, 0 C | 25 | 0.309, 0.011 | 0.302 to 0.347 | 0.771 | 0.394, 0.374 | 337.6, 9.2 | 310.0 |
-| ff, 1.32 V, 70 C | 28 | 0.779, 0.059 | 0.656 to 0.873 | 0.541 | 0.895, 0.784 | 198.7, 31.1 | 105.4 |
+| ff, 1.32 V, 70 C | 30 | 0.779, 0.059 | 0.655 to 0.873 | 0.541 | 0.895, 0.784 | 199.3, 32.0 | 103.2 |
 | sf, 1.08 V, 0 C | 28 | 0.312, 0.059 | 0.265 to 0.501 | 0.769 | 0.506, 0.360 | 309.4, 35.6 | 202.6 |
 | fs, 1.08 V, 70 C | 30 | 0.415, 0.047 | 0.347 to 0.501 | 0.665 | 0.454, 0.558 | 271.9, 19.8 | 212.6 |
 
 The NFET stack (A2) is the lower one at tt, ss, ff and sf, and the PFET stack (A1) at fs, as the replica scheme intends. At ss the clamp gates bottom out (g1 and g2 near 10 mV) and SramVSS settles at the clamps' own source-gate voltage at the array's 64 pA. Every corner lands well inside the window: the retention voltages of 0.54 to 0.77 V sit above every hold edge and, at ff, below both leakage edges.
 
-The spread of SramVSS is the weak point. Its sigma is 47 to 71 mV at tt, ff, sf and fs, twice the architecture's 35 mV budget, and it follows A1 and A2 (sigma up to 65 and 54 mV at tt, 82 mV for A1 at sf). With the measured spread in place of the budget, the sweep moves the hold edge to 0.449 V at tt, 0.293 V at ss, 0.436 V at ff, 0.480 V at sf and 0.334 V at fs, and it predicts the bench's mean and mean - 3 sigma within 5 mV at every corner (at ff, 199.2 and 107.6 mV against 198.7 and 105.4 mV). ff keeps the least margin, so its retention must not drop below about 0.44 V (SramVSS 0.88 V) while the spread stays this large.
+The spread of SramVSS is the weak point. Its sigma is 47 to 71 mV at tt, ff, sf and fs, twice the architecture's 35 mV budget, and it follows A1 and A2 (sigma up to 65 and 54 mV at tt, 82 mV for A1 at sf). With the measured spread in place of the budget, the sweep moves the hold edge to 0.449 V at tt, 0.293 V at ss, 0.436 V at ff, 0.480 V at sf and 0.334 V at fs, and it predicts the bench's mean and mean - 3 sigma within 5 mV at every corner (at ff, 199.2 and 107.6 mV against 199.3 and 103.2 mV). ff keeps the least margin, so its retention must not drop below about 0.44 V (SramVSS 0.88 V) while the spread stays this large.
 
-Some samples find no operating point at all: 1 of 30 at tt, 5 at ss, 2 at sf and 2 at ff fail dynamic gmin, true gmin and source stepping alike. ngspice's transient fallback is not a settled level, so the bench refuses it, and the row is not measured at those four corners. Gmin steps in factors of 2 (`.option gminfactor=2`) recovered two such samples at tt but lost the two at ff that the default steps had found, and a supply-ramp sweep lost 12 of 30 at tt, since it cannot follow the reference's start-up. The generator needs an operating point that converges under mismatch, and replica stacks whose mismatch stays near the 35 mV budget.
+Some samples find no operating point at all: 1 of 30 at tt, 5 at ss and 2 at sf fail dynamic gmin, true gmin and source stepping alike. ngspice's transient fallback is not a settled level, so the bench refuses it, and the row is not measured at those three corners. Gmin steps in factors of 2 (`.option gminfactor=2`) recovered two such samples at tt, and a supply-ramp sweep lost 12 of 30 at tt, since it cannot follow the reference's start-up. A trial generator with one more device on its timer node lost 2 of 30 at ff as well, so the convergence is fragile. The generator needs an operating point that converges under mismatch, and replica stacks whose mismatch stays near the 35 mV budget.
