@@ -40,3 +40,27 @@ With the 256-cell array on the generator, a hold sample took 1.5 to 11 minutes o
 
 ## Hold samples without an operating point
 Under mismatch some samples of the bias generator have no operating point that ngspice can find: at tt, seeds 19 and 22 failed dynamic gmin, true gmin and source stepping, and fell back to the transient operating point, which the hold bench refuses. Gmin steps in factors of 2 recover both, but seed 13 then fails the same way. A supply-ramp sweep instead lost 12 of 30 samples, because it cannot follow the reference's start-up. Not fixed: the generator needs an operating point that converges under mismatch.
+
+## Bias generator operating point: tolerances, start capacitor and array load
+The redesigned generator alone still failed gmin and source stepping at ss and sf and fell back to the transient operating point, and the logs showed NaN at a reference node in the first Newton step. With `gmin` and `abstol` tightened from 1e-12 to 1e-15 its operating point converges at all five corners without stepping. With the array on SramVSS it failed again at tt, ss or sf whether the cells were left free (they came out metastable, 1 uA into SramVSS), held through 1 ohm or through 100 kohm. Tying each storage node of the load array to the rail it holds with a zero-volt source, and giving nodesets for the reference, start and timer nodes, makes the start-up bench's operating point converge directly at all five corners and at tt under mismatch (seeds 5, 13, 19 and 22).
+
+## Self-cascode reference stayed dead after the ramp at ss
+Ramped from 0 V with `uic`, the reference alone settled at its own current at tt, ff and fs only after milliseconds, and at ss it was still near 0.5 pA with vg 67 mV below vdda after 5 ms. The landed start-up could not catch this, since its release copy sensed vn, which the injector lifts itself, and its leak was comparable to the release at ff. The release is now a copy of the long stack device on vg, which conducts only once the mirrors have pulled the large vg node down, the leak is a PMOS with its gate on its source, and a MIM capacitor holds the start node low while the supply ramps. The start-up bench shows the reference at its operating-point current after the ramp at every corner, and a release-to-leak ratio of 207 at ff (30 mismatch samples at ff, 1.32 V, 70 C outside CI: at least 68).
+
+## Time step too small at SramVSS during the start-up kick
+With a plain 10 us supply ramp and a 2 us maximum step, the transient stopped with "timestep too small" at SramVSS about 4 us into the ramp at tt and ss, when the injector fires. A 10 ns maximum step passed. The start-up and sleep decks now ramp the supply in a hundred steps, whose breakpoints keep the step short through the ramp and let it grow afterwards.
+
+## Resumed transient of the start-up bench stopped at a buffer
+The first start-up deck ran in 50 us chunks with `stop` and `resume` and tested the settling between chunks. The first step after a resume stopped with "timestep too small" at a kit buffer's internal node, while the same deck run straight through passed. The start-up and sleep decks now end on a settling detector, a behavioural source on its own node that is 1 while the watched nodes move slowly, averaged over 100 us, with one `stop when` and no resume. The sleep deck runs a second transient, the same up to the end of the dwell, for the clocked cycles.
+
+## Slow sleep edge put every cell at its metastable point
+In the first sleep deck sleep rose over 100 ns through its kit buffer. In one time step 30 ns into the edge every cell of the array went to its metastable point (both nodes at 0.57 V) while the footer gate was still at 1.32 V, which no current in the circuit can do, and the array woke up inverted. With a 100 ps edge, as elsewhere, every cell keeps its data, and the sleep bench counts the cells that differ from the checkerboard at the end of the dwell.
+
+## Footer driver leaked on vdd in sleep
+The landed three-stage footer driver left three off devices across the supply in sleep and drew about 17 nA from vdd at ff, 1.32 V, 70 C. It is now one inverter with a stacked pull-up of two 4 um devices (2.8 nA), which still lifts the footer gates to 90% within 0.5 ns at ss.
+
+## Power-up timer held its inverter half on
+With the timer charged by a quarter of the reference through sixteen PMOS in series, the timer sat 0.19 V below vdda 0.3 ms after tripping at ff, 70 C, and the timer inverter's pull-up drew 7.6 nA in sleep. A keeper that snapped the timer to the rail stopped the start-up transient at tt ("timestep too small"), and an NMOS sensing the timer against a copy of the reference tripped during the ramp at ff. The timer is now charged by one column of the reference into a 12 x 12 um capacitor, and the generator draws 3.0 nA from vdd at ff.
+
+## Tolerances of the settled sleep level
+The sleep bench ran once outside CI at ss, 1.08 V, 0 C and tt, 1.2 V, 25 C with `gmin` and `abstol` at 1e-12 (the defaults), 1e-15 (the project's setting) and 1e-17. Settled SramVSS was 0.30561, 0.30553 and 0.30553 V at ss and 0.41874 V at every setting at tt, and the sleep current 1.2725, 1.2723 and 1.2723 nA at ss and 4.6398 nA at every setting at tt, so the figures move by less than 0.03%. The tightening is kept for the operating points, which needed it.
