@@ -45,7 +45,7 @@ Under mismatch some samples of the bias generator have no operating point that n
 The redesigned generator alone still failed gmin and source stepping at ss and sf and fell back to the transient operating point, and the logs showed NaN at a reference node in the first Newton step. With `gmin` and `abstol` tightened from 1e-12 to 1e-15 its operating point converges at all five corners without stepping. With the array on SramVSS it failed again at tt, ss or sf whether the cells were left free (they came out metastable, 1 uA into SramVSS), held through 1 ohm or through 100 kohm. Tying each storage node of the load array to the rail it holds with a zero-volt source, and giving nodesets for the reference, start and timer nodes, makes the start-up bench's operating point converge directly at all five corners and at tt under mismatch (seeds 5, 13, 19 and 22).
 
 ## Self-cascode reference stayed dead after the ramp at ss
-Ramped from 0 V with `uic`, the reference alone settled at its own current at tt, ff and fs only after milliseconds, and at ss it was still near 0.5 pA with vg 67 mV below vdda after 5 ms. The landed start-up could not catch this, since its release copy sensed vn, which the injector lifts itself, and its leak was comparable to the release at ff. The release is now a copy of the long stack device on vg, which conducts only once the mirrors have pulled the large vg node down, the leak is a PMOS with its gate on its source, and a MIM capacitor holds the start node low while the supply ramps. The start-up bench shows the reference at its operating-point current after the ramp at every corner, and a release-to-leak ratio of 207 at ff (30 mismatch samples at ff, 1.32 V, 70 C outside CI: at least 68).
+Ramped from 0 V with `uic`, the reference alone reached its operating point at tt, ff and fs only after 1 to 5 ms, and after 5 ms at sf and ss it was still below it (at ss vn 0.13 V against 0.37 V, and vg only 67 mV below vdda). The landed start-up could not catch this, since its release copy sensed vn, which the injector lifts itself, and its leak was comparable to the release at ff. The release is now a copy of the long stack device on vg, which conducts only once the mirrors have pulled the large vg node down, the leak is a PMOS with its gate on its source, and a MIM capacitor holds the start node low while the supply ramps. The start-up bench shows the reference at its operating-point current after the ramp at every corner, and a release-to-leak ratio of 207 at ff (30 mismatch samples at ff, 1.32 V, 70 C outside CI: at least 68).
 
 ## Time step too small at SramVSS during the start-up kick
 With a plain 10 us supply ramp and a 2 us maximum step, the transient stopped with "timestep too small" at SramVSS about 4 us into the ramp at tt and ss, when the injector fires. A 10 ns maximum step passed. The start-up and sleep decks now ramp the supply in a hundred steps, whose breakpoints keep the step short through the ramp and let it grow afterwards.
