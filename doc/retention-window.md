@@ -47,7 +47,7 @@ Note that the off pull-up barely moves with retention. At ff it carries 66 pA at
 
 The hold row runs benches/hold.sp at every corner with 30 mismatch samples, and the bias generator's devices are sampled with the rest. The deck puts the sleeping generator on a stand-in for the array (below), holds every wordline low and every bitline at vdd through kit buffers, and finds the settled SramVSS as a DC operating point. Each load cell's high node takes a write current while the operating point is found, and a DC sweep then releases it to zero, because nodesets alone left the cells metastable. The cell under test sits beside the load on its own supply, with its vssm held at the settled SramVSS, and its butterfly (wordline low, bitlines at vdd) is measured as in the read bench. The generator and the load are turned off for the butterfly, so each sweep starts from a trivial operating point. benches/hold.py fails a run whose operating point fell back to ngspice's transient one, or whose load cells lost their checkerboard, and otherwise prints `snm_mv`. The deck prints `sramvss_v`, `a1_v`, `a2_v`, the clamp gates `g1_v` and `g2_v`, and `array_na`, the current that the load sinks into SramVSS.
 
-A sample costs 9 to 25 s of CPU (fs 9 s, ff 13 s, tt and sf 16 s, ss 25 s, the last raised by its failing samples), against several minutes with the full array.
+A sample costs 12 to 42 s of CPU (ff and fs 12 s, sf 19 s, tt 36 s, ss 42 s, the last two raised by their failing samples, which run through every fallback), against several minutes with the full array.
 
 ## The array stand-in
 
@@ -64,18 +64,18 @@ The stand-in draws slightly less than the array at tt (0.597 against 0.620 nA), 
 
 ## Where the generator puts each corner
 
-From `signoff sim signoff/wellsleep.toml hold --corner NAME` with the current bias generator, 30 samples a corner. Means and sigmas are over the samples that found an operating point.
+From `signoff sim signoff/wellsleep.toml hold --corner NAME` with the bias generator of the sleep bench's landing (single-column timer), 30 samples a corner. Means and sigmas are over the samples that found an operating point.
 
 | Corner | Samples | SramVSS mean, sigma (V) | SramVSS range (V) | Retention (V) | A1, A2 (V) | Hold SNM mean, sigma (mV) | Mean - 3 sigma (mV) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 25 C | 29 | 0.430, 0.071 | 0.324 to 0.584 | 0.770 | 0.558, 0.519 | 326.5, 34.7 | 222.5 |
-| ss, 1.08 V, 0 C | 25 | 0.309, 0.011 | 0.302 to 0.347 | 0.771 | 0.394, 0.374 | 337.6, 9.2 | 310.0 |
-| ff, 1.32 V, 70 C | 30 | 0.779, 0.059 | 0.655 to 0.873 | 0.541 | 0.895, 0.784 | 199.3, 32.0 | 103.2 |
-| sf, 1.08 V, 0 C | 28 | 0.312, 0.059 | 0.265 to 0.501 | 0.769 | 0.506, 0.360 | 309.4, 35.6 | 202.6 |
-| fs, 1.08 V, 70 C | 30 | 0.415, 0.047 | 0.347 to 0.501 | 0.665 | 0.454, 0.558 | 271.9, 19.8 | 212.6 |
+| tt, 1.2 V, 25 C | 24 | 0.428, 0.070 | 0.324 to 0.572 | 0.772 | 0.557, 0.518 | 327.4, 32.7 | 229.4 |
+| ss, 1.08 V, 0 C | 24 | 0.316, 0.048 | 0.302 to 0.551 | 0.764 | 0.401, 0.380 | 338.9, 6.4 | 319.7 |
+| ff, 1.32 V, 70 C | 30 | 0.779, 0.058 | 0.655 to 0.871 | 0.541 | 0.895, 0.784 | 200.9, 30.2 | 110.4 |
+| sf, 1.08 V, 0 C | 29 | 0.310, 0.056 | 0.265 to 0.488 | 0.770 | 0.504, 0.359 | 312.2, 31.3 | 218.2 |
+| fs, 1.08 V, 70 C | 30 | 0.415, 0.047 | 0.345 to 0.502 | 0.665 | 0.454, 0.558 | 272.5, 21.5 | 208.1 |
 
-The NFET stack (A2) is the lower one at tt, ss, ff and sf, and the PFET stack (A1) at fs, as the replica scheme intends. At ss the clamp gates bottom out (g1 and g2 near 10 mV) and SramVSS settles at the clamps' own source-gate voltage at the array's 64 pA. Every corner lands well inside the window: the retention voltages of 0.54 to 0.77 V sit above every hold edge and, at ff, below both leakage edges.
+The NFET stack (A2) is the lower one at tt, ss, ff and sf, and the PFET stack (A1) at fs, as the replica scheme intends. At ss the clamp gates bottom out (g1 and g2 near 10 mV) and SramVSS settles at the clamps' own source-gate voltage at the array's 63 pA. One ss sample settled at 0.551 V with A1 at 0.637 V, far from the rest, which suggests a second solution of the reference. Every corner lands well inside the window: the retention voltages of 0.54 to 0.77 V sit above every hold edge and, at ff, below both leakage edges.
 
-The spread of SramVSS is the weak point. Its sigma is 47 to 71 mV at tt, ff, sf and fs, twice the architecture's 35 mV budget, and it follows A1 and A2 (sigma up to 65 and 54 mV at tt, 82 mV for A1 at sf). With the measured spread in place of the budget, the sweep moves the hold edge to 0.449 V at tt, 0.293 V at ss, 0.436 V at ff, 0.480 V at sf and 0.334 V at fs, and it predicts the bench's mean and mean - 3 sigma within 5 mV at every corner (at ff, 199.2 and 107.6 mV against 199.3 and 103.2 mV). ff keeps the least margin, so its retention must not drop below about 0.44 V (SramVSS 0.88 V) while the spread stays this large.
+The spread of SramVSS is the weak point. Its sigma is 47 to 71 mV at tt, ff, sf and fs, twice the architecture's 35 mV budget, and it follows A1 and A2 (sigma up to 65 and 54 mV at tt, 82 mV for A1 at sf). With the measured spread in place of the budget, the sweep moves the hold edge to 0.449 V at tt, 0.293 V at ss, 0.436 V at ff, 0.480 V at sf and 0.334 V at fs, and it predicts the bench's mean and mean - 3 sigma within 5 mV at every corner (at ff, 199.2 and 107.6 mV against 200.9 and 110.4 mV). ff keeps the least margin, so its retention must not drop below about 0.44 V (SramVSS 0.88 V) while the spread stays this large.
 
-Some samples find no operating point at all: 1 of 30 at tt, 5 at ss and 2 at sf fail dynamic gmin, true gmin and source stepping alike. ngspice's transient fallback is not a settled level, so the bench refuses it, and the row is not measured at those three corners. Gmin steps in factors of 2 (`.option gminfactor=2`) recovered two such samples at tt, and a supply-ramp sweep lost 12 of 30 at tt, since it cannot follow the reference's start-up. A trial generator with one more device on its timer node lost 2 of 30 at ff as well, so the convergence is fragile. The generator needs an operating point that converges under mismatch, and replica stacks whose mismatch stays near the 35 mV budget.
+Some samples find no operating point at all: 6 of 30 at tt, 6 at ss and 1 at sf fail dynamic gmin, true gmin and source stepping alike. ngspice's transient fallback is not a settled level, so the bench refuses it, and the row is not measured at those three corners. The generator before its single-column timer lost 1, 5 and 2 samples there. Gmin steps in factors of 2 (`.option gminfactor=2`) recovered two such samples at tt, and a supply-ramp sweep lost 12 of 30 at tt, since it cannot follow the reference's start-up. A trial generator with one more device on its timer node lost 2 of 30 at ff as well, so the convergence is fragile. The generator needs an operating point that converges under mismatch, and replica stacks whose mismatch stays near the 35 mV budget.
