@@ -191,3 +191,114 @@ Second review
        current after the ramp to lie in a stated absolute range, and take its
        reference operating point from a solution checked to be live
      - bias_startup at every corner; the planted bias-generator fault
+
+Review of the first landing
+---------------------------
+
+The landed netlists were read in full, and scratch transients of the array
+with the generator at all five corners, and a write and read of the whole
+macro from a supply ramp, were run outside the project. Those scratch runs are
+not project figures. Every case below was then repaired or answered in the
+project, and the last column names the bench that shows it. Figures here are
+from ``signoff sim`` runs of that bench on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 24 10 22 18
+
+   * - No.
+     - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The whole macro had no DC operating point
+     - ss, sf and fs: gmin stepping, source stepping and the transient
+       operating point failed; at sf the fallback dropped ``.ic`` and every
+       cell came up inverted
+     - blocks every macro bench
+     - generator start-up released by a copy of the stack device on ``vg``,
+       so only a live loop ends it; ``gmin`` and ``abstol`` at 1e-15; the
+       start-up load ties each cell's storage nodes to its rails. Macro
+       benches ramp the supply from 0 V with ``uic``. Still open under
+       mismatch: some hold samples at tt, ss and sf find no operating point
+     - bias_startup at five corners, logs without a transient operating
+       point; hold_snm (pending until every sample converges)
+   * - 2
+     - Picoampere sleep currents under default ``gmin`` and ``abstol``
+     - ss: the array sleeps on about 80 pA in all
+     - risks hold and sleep at ss
+     - checked: settled SramVSS and sleep current move by under 0.03%
+       between 1e-12, 1e-15 and 1e-17 at ss and tt; 1e-15 kept for the
+       operating points
+     - sleep bench at ss and tt, three settings, outside CI (entry in
+       the design failures)
+   * - 3
+     - Settling spans 18 us (ff) to 2 ms (ss)
+     - a dwell of fixed length is either unsettled at ss or wasted at ff
+     - blocks function, hold, sleep and wake
+     - the clock stops in sleep and the time step grows; a settling detector
+       (SramVSS rising less than 1 mV in 100 us) ends the dwell, with no
+       paused or resumed transient; the hold bench takes its level from a
+       DC solution with a 16-cell stand-in load, within 1.3 mV of the full
+       array at tt and 0.1 mV at ff
+     - function, sleep and wake print their dwell; the stand-in check in
+       the retention window note
+   * - 4
+     - Sleep current read on vdda alone
+     - fs, 70 C: the bitlines feed the array about as much as vdda
+     - risks sleep_current and sleep_reduction
+     - ammeters on vdda of the array and of the generator, on all 32
+       bitlines and on the generator's vdd; the idle baseline is the array
+       alone with the footer on
+     - sleep_current and sleep_reduction at ff, with every part printed
+   * - 5
+     - The clock toggled the periphery in sleep
+     - 100 MHz into the clock buffer, address chain and ``pre_n``: about
+       14 uA by estimate
+     - risks the standby figure
+     - the decoder gates its clock buffer with ``!sleep``; ``sleep`` changes
+       while clk is low, so the gate can't glitch
+     - sleep bench, clock run at 100 MHz after the dwell: 329 nA of
+       periphery current against 318 nA with the clock stopped (ff)
+   * - 6
+     - Power-up timer about 25 times slower than the clamp gates
+     - ramp start: ``bias_ok`` near 0.9 ms at tt and 2.6 ms at ss by estimate
+     - blocks the ramp-start case
+     - one column of the reference into a 12 x 12 um capacitor; ``bias_ok``
+       109 to 358 us after the ramp, at least 2.1 times the clamp gates'
+       settling (ff)
+     - start-up bench prints both times at five corners; the controller's
+       Icarus test keeps the state awake until ``bias_ok``
+   * - 7
+     - Start-up release barely above the leak holding the start node
+     - ff, 70 C: both near 0.4 nA, and mismatch doubles the leak
+     - risks start-up and every sleep row
+     - release from the live loop (copy on ``vg``), leak by a PMOS with its
+       gate on its source that tracks the copy; ratio 207 at ff nominal
+     - start-up bench prints the start node and the ratio at five corners;
+       30 mismatch samples at ff outside CI gave at least 68
+   * - 8
+     - Read margin measured on a grounded SramVSS
+     - a row read lifts SramVSS by some tens of millivolts through the footer
+     - minor
+     - not repaired in the bench: the README states that the read margin is
+       taken with the cell's SramVSS at 0 V. A DC row read was tried with the
+       generator's footer, but the other cells of the row settled at their
+       metastable point, so the figure was not trusted
+     - README, results table
+   * - 9
+     - The landed footer driver leaked on vdd in sleep
+     - ff, 1.32 V, 70 C: three off stages drew about 17 nA from vdd
+     - risks sleep_current
+     - one inverter with a stacked pull-up, 2.8 nA; the footer gates still
+       reach 90% within 0.5 ns at ss
+     - sleep_current at ff (generator's vdd part printed)
+   * - 10
+     - SramVSS spread under mismatch is above the replica budget
+     - hold bench, 30 samples: sigma of SramVSS 47 to 71 mV against 35 mV
+     - risks hold_snm at ff
+     - none yet: mean minus three sigma still holds wherever measured
+       (110.4 mV at ff)
+     - hold_snm at five corners
