@@ -64,3 +64,6 @@ With the timer charged by a quarter of the reference through sixteen PMOS in ser
 
 ## Tolerances of the settled sleep level
 The sleep bench ran once outside CI at ss, 1.08 V, 0 C and tt, 1.2 V, 25 C with `gmin` and `abstol` at 1e-12 (the defaults), 1e-15 (the project's setting) and 1e-17. Settled SramVSS was 0.30561, 0.30553 and 0.30553 V at ss and 0.41874 V at every setting at tt, and the sleep current 1.2725, 1.2723 and 1.2723 nA at ss and 4.6398 nA at every setting at tt, so the figures move by less than 0.03%. The tightening is kept for the operating points, which needed it.
+
+## Relaxed time-step control stopped the supply ramps
+XSPICE parts make ngspice cut `trtol` from 7 to 1 for the whole deck, which doubles the time points of the macro, so the first decks set it back to 7. With the tightened `gmin` and `abstol`, nine of ten mismatch samples of the read bench at ss then stopped in the supply ramp near 120 ns with a time step too small, and a function run with `reltol` 1e-3 stopped at 71 ns. The read and power decks now use 3, which ran all eleven read runs at ss, and only the function deck, which has no mismatch samples, keeps 7 with the project's `reltol`.
