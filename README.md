@@ -2,7 +2,7 @@
 
 wellsleep is a 256-bit (16 words of 16 bits) always-on retention SRAM macro on IHP SG13G2 for the configuration and fault log of a power-management chip. In sleep its wake footer opens and the array ground (SramVSS) floats up on the cells' own leakage until a replica-cell bias generator clamps it, so every cell keeps about two thresholds across it. The target is a standby current of at most 120 nA for the array and its bias generator together, from the 1.2 V logic rail, at ff, 1.32 V, 70 C. Every device is sg13_lv.
 
-This is a first transistor cut under construction. The circuits are hand-written SPICE in `cells/`, the controller is SystemVerilog in `rtl/`.
+The circuits are hand-written SPICE in `cells/`, the controller is SystemVerilog in `rtl/`, and every figure below comes from the schematic. The whole macro writes, sleeps, wakes and reads back at 100 MHz on transistors, with the controller acting through ngspice's d_cosim and Icarus. The array is not drawn yet, so no figure is extracted, and the real-number model and the controller's place-and-route are still to come. `signoff/pending` lists every row and part that is not met or not built, with its reason.
 
 ## Block diagram
 
@@ -29,30 +29,38 @@ This is a first transistor cut under construction. The circuits are hand-written
 
 ## Results
 
-Figures come from `signoff run signoff/wellsleep.toml` as run by `.ci/run` on a clean clone on 2026-12-22, on the schematic. A row marked pending is listed with its reason in `signoff/pending`.
+Every figure is from the schematic. The run column names what made it: `signoff sim signoff/wellsleep.toml BENCH --corner CORNER` on the date given, with the tree of that day. A row marked pending is listed with its reason in `signoff/pending`.
 
-| Row | Limit | Bench | Corner | Figure | Source |
+| Row | Limit | Bench | Corner | Figure | Run |
 |---|---|---|---|---|---|
-| Read noise margin, mean - 3 sigma | >= 40 mV | readsnm, 30 samples | ff, 1.32 V, 70 C (worst of five) | 76.3 mV (tt 138.0, ss 172.9, sf 162.8, fs 85.4) | schematic |
-| Hold noise margin, mean - 3 sigma | >= 50 mV | hold | all five | pending, bench not built | |
-| Sleep current, array and generator | <= 120 nA | sleep | ff, 1.32 V, 70 C | pending, bench not built | |
-| Sleep reduction | >= 3 | sleep | ff, 1.32 V, 70 C | pending, bench not built | |
-| Read access | <= 4 ns | read | ss, 1.08 V, 0 C | pending, bench not built | |
-| Wake to first read | <= 10 ns | wake | ss, 1.08 V, 0 C | pending, bench not built | |
-| Active power, 100 MHz | <= 250 uW | power | tt, 1.2 V, 25 C | pending, bench not built | |
-| Function, bit errors | 0 | function | tt, then all five | pending, bench not built | |
-| Bias start-up error | <= 20 mV | startup | all five | pending, bench not built | |
+| Read access, clock to last q | <= 4 ns | read | ss, 1.08 V, 0 C | 3.21 ns | signoff sim, 2026-12-22 |
+| Read with mismatch, bit errors | 0 | read, 10 samples | ss, 1.08 V, 0 C | 0 in every sample | signoff sim, 2026-12-22 |
+| Read noise margin, mean - 3 sigma | >= 40 mV | readsnm, 30 samples | ff, 1.32 V, 70 C (worst of five) | 76.3 mV (tt 138.0, ss 172.9, sf 162.8, fs 85.4) | signoff run in CI, 2026-12-22 |
+| Hold noise margin, mean - 3 sigma | >= 50 mV | hold, 30 samples | ff, 1.32 V, 70 C (worst of five) | 110.4 mV at ff, 208.1 at fs; pending at tt, ss and sf, where some samples find no operating point | signoff sim, 2026-12-22 |
+| Sleep current, array and generator | <= 120 nA | sleep | ff, 1.32 V, 70 C | 31.5 nA | signoff sim, 2026-12-22 |
+| Sleep reduction | >= 3 | sleep | ff, 1.32 V, 70 C | 5.94 | signoff sim, 2026-12-22 |
+| Sleep reduction, stretch | >= 10 | sleep | ff, 1.32 V, 70 C | 5.94, missed (gates nothing) | signoff sim, 2026-12-22 |
+| Wake to first read | <= 10 ns | wake | ss, 1.08 V, 0 C | 6.97 ns, least cell voltage 763 mV | signoff sim, 2026-12-22 |
+| Active power, 100 MHz | <= 250 uW | power | tt, 1.2 V, 25 C | 137 uW | signoff sim, 2026-12-22 |
+| Function, bit errors | 0 | function | tt | 0 | signoff sim, 2026-12-22 |
+| Function at every corner, bit errors | 0 | function | all five | 0 at tt, ss, ff and sf; pending until the array is drawn and extracted | signoff sim, 2026-12-22 |
+| Bias start-up error | <= 20 mV | startup | all five | 0.098 mV worst (ss) | signoff sim, 2026-12-22 |
+
+The read noise margin is taken with the cell's SramVSS at 0 V. In a read the footer lets SramVSS rise by some tens of millivolts, which the bench leaves out, because a DC row read on the footer left the row's other cells at their metastable point.
+
+Which stack sets the sleep level at each corner, the retention window and its margins are in `doc/retention-window.md`.
 
 ## Tools
 
 `signoff` is a tool that the project needs: it is the project's sign-off command, installed on the build machine, and the project neither writes nor wraps its checks. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the last line reads SIGNOFF OPEN.
 
-The checks also use ngspice, Icarus Verilog, Yosys (with its built-in `read_slang`), Python 3 with NumPy, and the IHP SG13G2 kit under `$PDK_ROOT`.
+The checks also use ngspice, Icarus Verilog, Yosys (with its built-in `read_slang`), Python 3 with NumPy, and the IHP SG13G2 kit under `$PDK_ROOT`. `make sweeps` also uses matplotlib, which it installs from PyPI when it is missing.
 
 ## Use
 
     make          # builds and runs the function bench at the typical corner
     make check    # builds, runs the project's tests and signoff run on every configuration in signoff/
+    make sweeps   # the retention window of the bit cell at every corner, outside CI
 
 `.ci/run` installs what the checks use, runs `make check`, prints `signoff/pending` and its own wall time.
 
@@ -62,7 +70,8 @@ The checks also use ngspice, Icarus Verilog, Yosys (with its built-in `read_slan
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level `wellsleep.sp` |
 | rtl/ | the controller |
-| benches/ | ngspice decks and their measurement scripts |
+| benches/ | ngspice decks, their measurement scripts, and the controller's host for d_cosim in `benches/host/` |
+| sweeps/ | the retention-window sweep that `make sweeps` runs |
 | tests/ | Icarus tests of the controller, tests of the measurement code, test inputs in `tests/cases/` |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures, the retention window and its committed sweep results |
