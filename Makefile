@@ -9,7 +9,7 @@ YOSYS ?= yosys
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_1p20V_25C
 
-.PHONY: all build function check test test-ctrl test-snm test-host test-macro test-window test-startup test-hold sweeps clean
+.PHONY: all build function check test test-ctrl test-snm test-host test-macro test-window test-startup test-hold test-times sweeps clean
 
 all: function
 
@@ -36,7 +36,7 @@ check: build test
 	  signoff run $$config || exit 1; \
 	done
 
-test: test-ctrl test-snm test-host test-macro test-window test-startup test-hold
+test: test-ctrl test-snm test-host test-macro test-window test-startup test-hold test-times
 
 test-ctrl: build/ctrl/wellsleep_ctrl_tb.log build/ctrl/wellsleep_ctrl_reset_tb.log
 
@@ -87,6 +87,9 @@ test-hold:
 
 test-startup:
 	$(PYTHON) -m unittest discover -s tests/startup -v
+
+test-times:
+	$(PYTHON) -m unittest discover -s tests/times -v
 
 # Retention window of the bit cell at every corner, about 8 minutes of ngspice
 # CPU on two cores. Rewrites doc/window.csv and doc/window.png.
