@@ -18,7 +18,7 @@ def run_seconds(folder):
     if not os.path.isfile(deck):
         raise TimesError(f"{folder}: no run.sp")
     start = os.path.getmtime(deck)
-    end = max(os.path.getmtime(os.path.join(folder, name)) for name in os.listdir(folder))
+    end = max(os.lstat(os.path.join(folder, name)).st_mtime for name in os.listdir(folder))
     if not os.path.isfile(os.path.join(folder, "run.log")):
         raise TimesError(f"{folder}: no run.log")
     return end - start

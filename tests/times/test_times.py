@@ -33,6 +33,17 @@ class Times(unittest.TestCase):
         self.assertEqual(list(table), [("sleep", "ff_1p32V_70C")])
         self.assertAlmostEqual(table[("sleep", "ff_1p32V_70C")][0], 130, places=3)
 
+    def test_link_to_a_newer_file_is_not_followed(self):
+        folder = os.path.join(self.spec, "power", "tt_1p20V_25C")
+        make_run(folder, 1000, [1450])
+        target = os.path.join(self.spec, "host.vvp")
+        open(target, "w").close()
+        os.utime(target, (9000, 9000))
+        os.symlink(target, os.path.join(folder, "cosim1"))
+        os.utime(os.path.join(folder, "cosim1"), (1000, 1000), follow_symlinks=False)
+        table = times.collect(self.spec)
+        self.assertAlmostEqual(table[("power", "tt_1p20V_25C")][0], 450, places=3)
+
     def test_samples_join_their_corner(self):
         make_run(os.path.join(self.spec, "hold", "tt_1p20V_25C_sample_1"), 0, [50])
         make_run(os.path.join(self.spec, "hold", "tt_1p20V_25C_sample_2"), 0, [200])
