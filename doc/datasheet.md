@@ -1,0 +1,143 @@
+# wellsleep datasheet
+
+wellsleep is a 256-bit always-on retention SRAM on IHP SG13G2, organised as 16 words of 16 bits. It runs from the 1.2 V logic rail (1.08 to 1.32 V, 0 to 70 C) and keeps its contents through sleep on that rail alone. In sleep a wake footer opens and the array ground (SramVSS) floats up on the cells' own leakage until a replica bias generator clamps it about two thresholds below the supply. Every device is sg13_lv.
+
+The macro comes in two parts. The analog macro (`wellsleep` in cells/wellsleep.sp) holds the array, decoder, columns, sense amplifiers and bias generator. The controller (`wellsleep_ctrl` in rtl/wellsleep_ctrl.sv) is synthesised with the chip's logic. It registers the host's requests and decides when the macro sleeps. The figures of the specification's rows are kept in the results table of the README and are not repeated here.
+
+## Pins
+
+### Controller
+
+| Pin | Direction | Width | Description |
+|---|---|---|---|
+| clk | in | 1 | clock, 100 MHz, shared with the macro |
+| rst_n | in | 1 | reset, active low |
+| req | in | 1 | access request, held until an edge with `ready` high |
+| we | in | 1 | 1 writes, 0 reads |
+| addr | in | 4 | word address |
+| din | in | 16 | write data |
+| idle_cycles | in | 8 | rising edges without a request before sleep, 0 disables sleep |
+| wake_cycles | in | 4 | rising edges from the wake request to `ready`, 0 counts as 1 |
+| bias_ok | in | 1 | from the macro, synchronised by two flops |
+| a_q, d_q, we_q, ce_q | out | 4, 16, 1, 1 | registered access to the macro's a, d, we and ce |
+| sleep | out | 1 | to the macro, a register on the falling edge |
+| ready | out | 1 | to the host, a register on the falling edge |
+
+### Analog macro
+
+| Pin | Direction | Description |
+|---|---|---|
+| clk | in | clock, high phase accesses, low phase precharges |
+| a0 to a3 | in | word address, from the controller's `a_q` |
+| d0 to d15 | in | write data, from `d_q` |
+| we, ce | in | write enable and access enable, from `we_q` and `ce_q` |
+| sleep | in | 1 opens the footer, holds every wordline low and stops the internal clock |
+| q0 to q15 | out | read data, held until the next read |
+| bias_ok | out | high once the bias generator's power-up timer has run |
+| vdd | supply | periphery, the 1.2 V logic rail |
+| vdda | supply | array and bias generator, the same rail on its own pin |
+| vss | ground | ground and p-substrate |
+
+The host reads `q` straight from the macro. Note that `vdda` must be tied to the same rail as `vdd`. It is a separate pin only so that the array's current can be measured alone.
+
+## Operating modes
+
+### Access
+
+The host sets `we`, `addr` and `din`, raises `req`, and holds all four until a rising edge at which `ready` is high. The access happens at exactly that edge. The controller registers the address and data, and the macro opens the word in the high phase and precharges in the low phase. A write stores `din` in that cycle. A read drives `q` within the read access time after the edge and holds it until the next read.
+
+For example, with `ready` high the host can write word 3 at one edge and read word 5 at the next, one access every 10 ns at 100 MHz.
+
+### Entry to sleep
+
+At the `idle_cycles`-th rising edge in a row without a request the controller goes to sleep, provided that `bias_ok` has been seen high. On the following falling edge `ready` falls and `sleep` rises. The macro then opens its footer, gates its internal clock so that the periphery is static, and holds every wordline low with the bitlines precharged to vdd. SramVSS rises on the array's leakage until the clamps hold it. The clock may keep running, since the controller needs its edges to see a request. An `idle_cycles` of 0 keeps the macro awake.
+
+The settled SramVSS with nominal models, from the sweep below, is 0.417 V at tt, 0.303 V at ss, 0.779 V at ff, 0.284 V at sf and 0.398 V at fs. Under mismatch it spreads by 47 to 70 mV at one sigma (see the retention window note, section "Where the generator puts each corner").
+
+### Wake and ready
+
+A request while asleep starts the wake at that edge. On the following falling edge `sleep` falls, and the footer pulls SramVSS back to ground. `ready` rises on the falling edge after `wake_cycles` rising edges, counted from the request edge, and the held request is then performed at the next rising edge. With a `wake_cycles` of 1 at 100 MHz the first access edge comes 5 ns after `sleep` falls. The wake row of the specification (release to a correct first read) is measured with that setting.
+
+| Event at a rising edge | State after the edge | Next falling edge |
+|---|---|---|
+| request with `ready` high | awake, idle count cleared | no change |
+| `idle_cycles` edges without a request | asleep | `ready` low, `sleep` high |
+| request while asleep | waking | `sleep` low, `ready` high if `wake_cycles` is 1 |
+| further edges while waking | waking, count steps | `ready` high once `wake_cycles` edges have passed |
+
+### Power-up and bias_ok
+
+`bias_ok` stays low after power-up until the generator's timer has charged. The timer is fed by a copy of the reference current, so its delay tracks how long the clamp gates take to settle. While the synchronised `bias_ok` is low the controller stays awake, and accesses can proceed as usual. The start-up bench, run at three corners with nominal models, gives these times from the end of a 10 us supply ramp:
+
+| Corner | Clamp gates settled | bias_ok high |
+|---|---|---|
+| tt, 1.2 V, 25 C | 20 us | 221 us |
+| ss, 1.08 V, 0 C | 15 us | 358 us |
+| ff, 1.32 V, 70 C | 52 us | 109 us |
+
+`rst_n` clears the controller's state and counters at once, and `ready` rises on the first falling edge after its release.
+
+## Why N-sleep
+
+The macro sleeps by raising the array ground (N-sleep). The alternative is to lower the cells' supply and keep their ground at 0 V (P-sleep). We compared both on one bit cell at the same retention voltage, which is the voltage across the cell (VDD - SramVSS in N-sleep, the lowered supply in P-sleep). The wordline is at 0 V and both bitlines are precharged to the full supply. In P-sleep that leaves the bitlines above the cell's own supply. We kept it that way on purpose, because that is how a precharged column meets a P-slept array.
+
+The table gives one cell's leakage with q high, at the retention voltage that the generator sets at each corner (nominal models). The total is all the current that the cell draws from the rails, through its supply and the bitlines.
+
+| Corner | Retention (V) | Scheme | Off pull-up (pA) | Off pull-down (pA) | From the bitlines (pA) | Whole cell (pA) | 256 cells (nA) |
+|---|---|---|---|---|---|---|---|
+| ff, 1.32 V, 70 C | 0.541 | N-sleep | 66.9 | 12.1 | 3.0 | 84.8 | 21.7 |
+| | | P-sleep | 66.9 | 179 | 293 | 540 | 138 |
+| fs, 1.08 V, 70 C | 0.682 | N-sleep | 2.47 | 16.9 | 0.70 | 21.3 | 5.46 |
+| | | P-sleep | 2.47 | 79.2 | 87.9 | 171 | 43.7 |
+| tt, 1.2 V, 25 C | 0.783 | N-sleep | 0.708 | 0.642 | 0.362 | 2.99 | 0.764 |
+| | | P-sleep | 0.708 | 3.69 | 3.28 | 8.82 | 2.26 |
+| ss, 1.08 V, 0 C | 0.777 | N-sleep | 0.012 | 0.0049 | 0.048 | 0.365 | 0.093 |
+| | | P-sleep | 0.012 | 0.022 | 0.060 | 0.379 | 0.097 |
+| sf, 1.08 V, 0 C | 0.796 | N-sleep | 0.698 | 0.040 | 0.094 | 2.14 | 0.547 |
+| | | P-sleep | 0.698 | 0.153 | 0.184 | 2.31 | 0.593 |
+
+At ff, where the sleep-current row is judged, P-sleep draws 6.4 times more than N-sleep. Its 138 nA for the array alone would break the 120 nA limit before the generator adds anything. The difference lies in the NFET paths. In N-sleep the raised SramVSS puts a negative gate-source voltage and a reverse body bias on the off pull-down and on both access devices, so the bitline current falls from 293 pA awake to 3 pA. In P-sleep the access device on the low side still sees 0 V on its gate and the full supply across it, so it leaks exactly as it does awake, and the off pull-down is cut only by the lower drain voltage.
+
+The off pull-up carries the same 67 pA in both schemes. This 0.5 um device shows almost no DIBL in the kit's model, so neither scheme cuts it. A P-sleep array with its n-well kept on the rail would add a body bias on the pull-ups. We did not simulate that case, but even with the pull-up current removed entirely P-sleep would keep 473 pA a cell at ff, still 5.6 times the N-sleep figure.
+
+At ss and sf the two schemes are within 8% of each other. At 0 C the channel currents of the off devices are a few femtoamperes, and most of the cell's current is the gate leakage of its two on devices (checked at ss). That leakage depends only on the voltage across the cell, so it is the same in both schemes. No row is judged at those corners, and the array draws under 0.6 nA there.
+
+N-sleep also suits the footer, which must carry a row's read current with SramVSS below 40 mV at ss. An NFET gives about 2.4 times the drive of a PFET of the same width (480 against 203 uA/um for 10 x 0.13 um devices at tt, 1.2 V, from one operating point of the kit's models, run outside `make sweeps`).
+
+## Headroom of the replica stacks at slow and cold
+
+Each replica branch of the generator runs from vdda through two diode-connected replica stacks, one diode-connected PFET (P1 or P2) that feeds its clamp's gate, and an NMOS sink that copies the reference current. For the NFET branch the drops are 2 VGS(MN) + VSG(P2) + VDS(sink), and they must fit under the supply with the sink still saturated. We call a sink saturated when it carries at least 90% of the current of the reference column that it copies.
+
+At ss, 1.08 V, 0 C two stacked thresholds do not fit under the rail. The NFET branch would need 1.51 V, made of 0.479 + 0.437 V across the two NFET diodes, 0.474 V across P2 and 0.117 V across the sink. At 1.08 V the sink is left with 2 mV and carries 7% of its share of the reference. The PFET branch does not fit either (it would need 1.41 V). At tt both branches fit, with 149 mV across the NFET branch's sink.
+
+| Corner | Branch | Supply (V) | Upper diode (V) | Lower diode (V) | P1 or P2 (V) | Sink VDS (V) | Sink share | Needs (V) |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, 0 C | NFET | 1.080 | 0.371 | 0.335 | 0.372 | 0.002 | 0.07 | 1.507 |
+| ss, 1.08 V, 0 C | PFET | 1.080 | 0.320 | 0.372 | 0.384 | 0.004 | 0.12 | 1.409 |
+| sf, 1.08 V, 0 C | NFET | 1.080 | 0.388 | 0.349 | 0.326 | 0.017 | 0.42 | 1.285 |
+| tt, 1.2 V, 25 C | NFET | 1.200 | 0.362 | 0.326 | 0.363 | 0.149 | 0.95 | fits |
+| tt, 1.2 V, 25 C | PFET | 1.200 | 0.304 | 0.355 | 0.360 | 0.182 | 0.97 | fits |
+
+The "Needs" column is the lowest supply at which the sink reaches 90% of its share, with the drops at that supply adding up to it. We found it by raising vdd and vdda together up to 1.8 V. Those supplies lie outside the operating range and serve only to measure the branch. At ff and fs both branches fit, and at sf the PFET branch fits (doc/headroom.csv has every corner).
+
+The stack that was used is the same at every corner. Each NFET diode is six parallel columns of eight series cell pull-downs, and each PFET diode two columns of eight cell pull-ups. We built no one-diode stack for low supply. Where a branch does not fit, its clamp gate bottoms out near ground (g1 at 4 mV and g2 at 2 mV at ss), and SramVSS settles where the clamps' own source-gate voltage carries the array's leakage. At ss that is 0.303 V with nominal models, which leaves 0.777 V across the cells. This is the safe side. The cells keep more voltage than the replica level would give them, and at 0 C their leakage is below 0.1 nA for the whole array. The hold bench measures the hold margin there under mismatch, and its figure is in the results table.
+
+## Retention window
+
+![Retention window of the bit cell](window.png)
+
+The plot shows one cell's sleep leakage by path and its hold margin against the retention voltage at the five corners, for 256 cells. The generator has to place every corner between the hold edge on the left and the leakage edge on the right. The retention window note explains the sweep, the edges and where the generator lands at each corner.
+
+## What was simulated
+
+Everything here comes from the schematic. The array is not drawn yet, so no figure includes extracted parasitics. Both sweeps use nominal models (no mismatch) at the five signoff corners (tt 1.2 V 25 C, ss 1.08 V 0 C, ff 1.32 V 70 C, sf 1.08 V 0 C, fs 1.08 V 70 C) and are DC operating points in ngspice, one thread a run.
+
+| Sweep | Circuit | Command | ngspice CPU |
+|---|---|---|---|
+| N-sleep against P-sleep | one bit cell, q high, retention from 0.2 V to the supply in 40 mV steps plus the generator's level | `make sweeps` (python3 sweeps/sleep_choice.py) | about 30 s with the headroom |
+| headroom | bias generator asleep on the hold bench's 16-cell array stand-in, supply from the corner's value to 1.8 V in 20 mV steps | the same | |
+| retention window | one bit cell, leakage nominal and hold margin with 30 mismatch samples | `make sweeps` (python3 sweeps/window.py) | about 8 minutes |
+
+The results are in doc/sleep_choice.csv (leakage by path for both schemes at every corner and retention voltage) and doc/headroom.csv (the drops of both branches at the rail and where they fit). The start-up times above come from the start-up bench (`signoff sim signoff/wellsleep.toml startup --corner NAME`) at tt, ss and ff only.
+
+Not simulated: P-sleep's own header and clamps, P-sleep with the n-well on the rail, the headroom under mismatch (the hold bench samples the generator at every corner), and the cell with q low, which is the mirror image of q high in a symmetric cell.
