@@ -2,7 +2,7 @@
 
 wellsleep is a 256-bit always-on retention SRAM on IHP SG13G2, organised as 16 words of 16 bits. It runs from the 1.2 V logic rail (1.08 to 1.32 V, 0 to 70 C) and keeps its contents through sleep on that rail alone. In sleep a wake footer opens and the array ground (SramVSS) floats up on the cells' own leakage until a replica bias generator clamps it about two thresholds below the supply. Every device is sg13_lv.
 
-The macro comes in two parts. The analog macro (`wellsleep` in cells/wellsleep.sp) holds the array, decoder, columns, sense amplifiers and bias generator. The controller (`wellsleep_ctrl` in rtl/wellsleep_ctrl.sv) is synthesised with the chip's logic. It registers the host's requests and decides when the macro sleeps. The figures of the specification's rows are kept in the results table of the README and are not repeated here.
+The macro comes in two parts. The analog macro (`wellsleep` in cells/wellsleep.sp) holds the array, decoder, columns, sense amplifiers and bias generator. The controller (`wellsleep_ctrl` in rtl/wellsleep_ctrl.sv) is synthesised with the chip's logic. It registers the host's requests and decides when the macro sleeps. The figures of the specification's rows are kept in the results table of the project overview (section Results) and are not repeated here.
 
 ## Pins
 
@@ -52,7 +52,7 @@ For example, with `ready` high the host can write word 3 at one edge and read wo
 
 At the `idle_cycles`-th rising edge in a row without a request the controller goes to sleep, provided that `bias_ok` has been seen high. On the following falling edge `ready` falls and `sleep` rises. The macro then opens its footer, gates its internal clock so that the periphery is static, and holds every wordline low with the bitlines precharged to vdd. SramVSS rises on the array's leakage until the clamps hold it. The clock may keep running, since the controller needs its edges to see a request. An `idle_cycles` of 0 keeps the macro awake.
 
-The settled SramVSS with nominal models, from the sweep below, is 0.417 V at tt, 0.303 V at ss, 0.779 V at ff, 0.284 V at sf and 0.398 V at fs. Under mismatch it spreads by 47 to 70 mV at one sigma (see the retention window note, section "Where the generator puts each corner").
+The settled SramVSS with nominal models, from the sweep below, is 0.417 V at tt, 0.303 V at ss, 0.779 V at ff, 0.284 V at sf and 0.398 V at fs. Under mismatch it spreads by 47 to 70 mV at one sigma (Retention window note, section "Where the generator puts each corner").
 
 ### Wake and ready
 
@@ -126,7 +126,7 @@ The stack that was used is the same at every corner. Each NFET diode is six para
 
 ![Retention window of the bit cell](window.png)
 
-The plot shows one cell's sleep leakage by path and its hold margin against the retention voltage at the five corners, for 256 cells. The generator has to place every corner between the hold edge on the left and the leakage edge on the right. The retention window note explains the sweep, the edges and where the generator lands at each corner.
+The plot shows one cell's sleep leakage by path and its hold margin against the retention voltage at the five corners, for 256 cells. The generator has to place every corner between the hold edge on the left and the leakage edge on the right. The [Retention window](retention-window.md) note explains the sweep, the edges and where the generator lands at each corner.
 
 ## What was simulated
 
