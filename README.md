@@ -48,7 +48,7 @@ Every figure is from the schematic. The run column names what made it: `signoff 
 
 The read noise margin is taken with the cell's SramVSS at 0 V. In a read the footer lets SramVSS rise by some tens of millivolts, which the bench leaves out, because a DC row read on the footer left the row's other cells at their metastable point.
 
-Which stack sets the sleep level at each corner, the retention window and its margins are in `doc/retention-window.md`.
+Which stack sets the sleep level at each corner, the retention window and its margins are in `doc/retention-window.md`. The pins, operating modes, the choice of N-sleep and the replica stacks' headroom at slow and cold are in `doc/datasheet.md`.
 
 ## Tools
 
