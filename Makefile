@@ -9,7 +9,7 @@ YOSYS ?= yosys
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_1p20V_25C
 
-.PHONY: all build function check test test-ctrl test-snm test-host test-macro test-window test-startup test-hold test-times test-sleep-choice sweeps clean
+.PHONY: all build function check test test-ctrl test-snm test-host test-macro test-window test-startup test-hold test-times test-sleep-choice test-write-margin sweeps clean
 
 all: function
 
@@ -36,7 +36,7 @@ check: build test
 	  signoff run $$config || exit 1; \
 	done
 
-test: test-ctrl test-snm test-host test-macro test-window test-startup test-hold test-times test-sleep-choice
+test: test-ctrl test-snm test-host test-macro test-window test-startup test-hold test-times test-sleep-choice test-write-margin
 
 test-ctrl: build/ctrl/wellsleep_ctrl_tb.log build/ctrl/wellsleep_ctrl_reset_tb.log
 
@@ -85,6 +85,9 @@ test-window:
 test-sleep-choice:
 	$(PYTHON) -m unittest discover -s tests/sleep_choice -v
 
+test-write-margin:
+	$(PYTHON) -m unittest discover -s tests/write_margin -v
+
 test-hold:
 	$(PYTHON) -m unittest discover -s tests/hold -v
 
@@ -97,11 +100,13 @@ test-times:
 # Retention window of the bit cell at every corner, about 8 minutes of ngspice
 # CPU on two cores. Rewrites doc/window.csv and doc/window.png. Then the cell's
 # leakage under N-sleep and P-sleep and the generator's headroom, about half a
-# minute, into doc/sleep_choice.csv and doc/headroom.csv.
+# minute, into doc/sleep_choice.csv and doc/headroom.csv. Last the cell's
+# write margin, under a minute, into doc/write_margin.csv.
 sweeps:
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) sweeps/window.py
 	$(PYTHON) sweeps/sleep_choice.py
+	$(PYTHON) sweeps/write_margin.py
 
 clean:
 	rm -rf build spec
