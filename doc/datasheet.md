@@ -122,6 +122,36 @@ The "Needs" column is the lowest supply at which the sink reaches 90% of its sha
 
 The stack that was used is the same at every corner. Each NFET diode is six parallel columns of eight series cell pull-downs, and each PFET diode two columns of eight cell pull-ups. We built no one-diode stack for low supply. Where a branch does not fit, its clamp gate bottoms out near ground (g1 at 4 mV and g2 at 2 mV at ss), and SramVSS settles where the clamps' own source-gate voltage carries the array's leakage. At ss that is 0.303 V with nominal models, which leaves 0.777 V across the cells. This is the safe side. The cells keep more voltage than the replica level would give them, and at 0 C their leakage is below 0.1 nA for the whole array. The hold bench measures the hold margin there under mismatch, and its figure is in the results table.
 
+## Write margin
+
+We quote the bitline write margin. The wordline and one bitline are held at the supply, SramVSS is at 0 V, and the other bitline is lowered from the supply towards 0 V. The margin is the highest voltage on that bitline at which the cell flips, so a larger figure means an easier write. Each sweep writes both sides of the cell in turn (q low through bl, then qb low through blb) in steps of a thousandth of the supply, and the flip is interpolated on q - qb between the last point that held and the first that did not. Under mismatch a sample counts with the weaker of its two sides.
+
+The table gives the margin of the cell alone at the five corners, with nominal models and over 30 fixed-seed samples of the kit's mismatch models. The last column is the level on bl when the column's write driver sinks the cell's current, explained below.
+
+| Corner | Nominal (mV) | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Lowest sample (mV) | bl under the driver (mV) |
+|---|---|---|---|---|---|---|
+| tt, 1.2 V, 25 C | 538.4 | 525.7 | 21.5 | 461.3 | 474.8 | 118.4 |
+| ss, 1.08 V, 0 C | 388.4 | 375.4 | 21.5 | 311.1 | 323.6 | 80.9 |
+| ff, 1.32 V, 70 C | 708.4 | 695.6 | 21.7 | 630.5 | 643.7 | 152.5 |
+| sf, 1.08 V, 0 C | 399.2 | 386.3 | 21.5 | 321.9 | 334.4 | 79.0 |
+| fs, 1.08 V, 70 C | 525.5 | 513.1 | 21.4 | 448.8 | 464.0 | 130.6 |
+
+The mean lies about 13 mV below the nominal figure because every sample takes the weaker side. The two sides of the nominal cell agree within 0.1 uV.
+
+The margin is least at ss, 1.08 V, 0 C (311 mV at mean - 3 sigma), with sf 11 mV above it. sf was expected to be the worst corner, since a fast pull-up fights a slow access device there. Between ss and sf only the PMOS corner changes, and the fast PMOS raises the margin rather than lowering it. The 0.5 um pull-up is weak at either corner, so the slow access device and the low supply set the margin. The margin is not thin. At every corner its mean - 3 sigma is above 28% of the supply, and the lowest of the 150 samples is 324 mV (ss).
+
+The write driver pulls the bitline to 0 V. We checked this with one DC operating point per corner of a column and one cell, with the wordline and `wr_en` at the supply, precharge off and `d` low. After the write settles, bl sits at 0.1 uV at sf. To bound the level during the write, q is also held at the supply through 1 ohm, where the access device draws the most current it can at that bitline level. Even then bl stays at 79 mV at sf and at most 153 mV (ff), more than three times below the margin's mean - 3 sigma at every corner.
+
+### What the sweep covers
+
+The figures come from the schematic and DC analyses in ngspice, one thread a run. The sweep (`make sweeps`, python3 sweeps/write_margin.py) runs 160 decks in about 47 s of ngspice CPU, 17 s of wall time on three cores, and a second run reproduced doc/write_margin.csv exactly.
+
+Not simulated:
+- the write in time, within the wordline's high phase, which is the function bench's job at every corner (its result is in the project overview, section Results),
+- the other 15 cells on the column, bitline wire resistance and the wordline driver's own level,
+- a raised SramVSS during the access (the footer lets it rise a little while a row is open),
+- mismatch in the write driver, which was run with nominal models only.
+
 ## Retention window
 
 ![Retention window of the bit cell](window.png)
