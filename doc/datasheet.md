@@ -167,6 +167,7 @@ Everything here comes from the schematic. The array is not drawn yet, so no figu
 | N-sleep against P-sleep | one bit cell, q high, retention from 0.2 V to the supply in 40 mV steps plus the generator's level | `make sweeps` (python3 sweeps/sleep_choice.py) | about 30 s with the headroom |
 | headroom | bias generator asleep on the hold bench's 16-cell array stand-in, supply from the corner's value to 1.8 V in 20 mV steps | the same | |
 | retention window | one bit cell, leakage nominal and hold margin with 30 mismatch samples | `make sweeps` (python3 sweeps/window.py) | about 8 minutes |
+| write margin | one bit cell, bitline write margin with nominal models and 30 mismatch samples, and the column's write driver on one cell | `make sweeps` (python3 sweeps/write_margin.py) | about 47 s |
 
 The results are in doc/sleep_choice.csv (leakage by path for both schemes at every corner and retention voltage) and doc/headroom.csv (the drops of both branches at the rail and where they fit). The start-up times above come from the start-up bench (`signoff sim signoff/wellsleep.toml startup --corner NAME`) at tt, ss and ff only.
 
