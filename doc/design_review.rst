@@ -104,8 +104,10 @@ First review
      - Thin write margin at sf
      - sf, 1.08 V, 0 C, first write of the inverse pattern
      - risks function at sf
-     - the function bench writes both patterns at sf
-     - function at sf
+     - the function bench writes both patterns at sf, and the datasheet
+       reports the bitline write margin: mean - 3 sigma of 30 samples is
+       322 mV at sf and 311 mV at ss, the least, so the margin is not thin
+     - function at sf; ``make sweeps`` (write-margin sweep)
    * - 11
      - The model bench's CPU time was undercounted
      - its block runs alone take 240 s or more
