@@ -4,12 +4,18 @@
 .include $ROOT/benches/host/harness.sp
 .model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/host/wellsleep_host.vvp" "+function"] delay={clock_to_q}
 
-* KLU cuts the busy cycles' time by a fifth on this 3000-device matrix.
-.option klu
+* Almost all of the CPU time goes into the busy cycles, at about 100 ms a time
+* point, nearly all of it in device evaluation. At tt the default reltol cut a
+* write cycle from 17 to 7.9 s, and KLU saves a tenth. This bench counts bit
+* errors and times nothing, and the dwell and settled SramVSS are checked
+* against runs at reltol 1e-4.
+.option klu reltol=1e-3
 
 .control
-* XSPICE parts would cut trtol to 1 for the whole deck, which triples the
-* time points of the macro; the bridges set their own breakpoints anyway.
+* XSPICE parts would cut trtol to 1 for the whole deck. The bridges set their
+* own breakpoints, so the time step is already held at every edge. A trtol of
+* 15 saved another fifth but stopped in a read at tt and sf with a time step
+* too small.
 set xtrtol=7
 save clk sleep bias_ok waiting done v(xdut.sramvss)
 let half = supply / 2

@@ -3,8 +3,21 @@
 * plusarg picks the sequence.
 
 * supplies from 0 V, each deck starts with uic
+* The vdd ramp is the same straight line as the others, given as 40 segments.
+* Their corners cap the time step at a few ns, because the macro stopped in the
+* ramp with a time step too small at tt when the step was left to grow.
 .param ramp = 200n
-vdd vdd 0 pwl(0 0 {ramp} {vdd})
+vdd vdd 0 pwl(0 0
++ {1*ramp/40} {1*vdd/40} {2*ramp/40} {2*vdd/40} {3*ramp/40} {3*vdd/40} {4*ramp/40} {4*vdd/40}
++ {5*ramp/40} {5*vdd/40} {6*ramp/40} {6*vdd/40} {7*ramp/40} {7*vdd/40} {8*ramp/40} {8*vdd/40}
++ {9*ramp/40} {9*vdd/40} {10*ramp/40} {10*vdd/40} {11*ramp/40} {11*vdd/40} {12*ramp/40} {12*vdd/40}
++ {13*ramp/40} {13*vdd/40} {14*ramp/40} {14*vdd/40} {15*ramp/40} {15*vdd/40} {16*ramp/40} {16*vdd/40}
++ {17*ramp/40} {17*vdd/40} {18*ramp/40} {18*vdd/40} {19*ramp/40} {19*vdd/40} {20*ramp/40} {20*vdd/40}
++ {21*ramp/40} {21*vdd/40} {22*ramp/40} {22*vdd/40} {23*ramp/40} {23*vdd/40} {24*ramp/40} {24*vdd/40}
++ {25*ramp/40} {25*vdd/40} {26*ramp/40} {26*vdd/40} {27*ramp/40} {27*vdd/40} {28*ramp/40} {28*vdd/40}
++ {29*ramp/40} {29*vdd/40} {30*ramp/40} {30*vdd/40} {31*ramp/40} {31*vdd/40} {32*ramp/40} {32*vdd/40}
++ {33*ramp/40} {33*vdd/40} {34*ramp/40} {34*vdd/40} {35*ramp/40} {35*vdd/40} {36*ramp/40} {36*vdd/40}
++ {37*ramp/40} {37*vdd/40} {38*ramp/40} {38*vdd/40} {39*ramp/40} {39*vdd/40} {40*ramp/40} {40*vdd/40})
 vdda vdda 0 pwl(0 0 {ramp} {vdd})
 vio vio 0 pwl(0 0 {ramp} {vdd})
 .csparam supply = {vdd}

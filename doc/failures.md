@@ -67,3 +67,6 @@ The sleep bench ran once outside CI at ss, 1.08 V, 0 C and tt, 1.2 V, 25 C with 
 
 ## Relaxed time-step control stopped the supply ramps
 XSPICE parts make ngspice cut `trtol` from 7 to 1 for the whole deck, which doubles the time points of the macro, so the first decks set it back to 7. With the tightened `gmin` and `abstol`, nine of ten mismatch samples of the read bench at ss then stopped in the supply ramp near 120 ns with a time step too small, and a function run with `reltol` 1e-3 stopped at 71 ns. The read and power decks now use 3, which ran all eleven read runs at ss, and only the function deck, which has no mismatch samples, keeps 7 with the project's `reltol`.
+
+## Function run stopped in the supply ramp at tt
+With the generator of the sleep-bench landing, the function deck (KLU, trtol 7 for the XSPICE parts, the project's reltol of 1e-4) stopped 51 ns into the 200 ns supply ramp at tt with a time step too small, after 26 accepted points. The nodes moving fastest at the last good point were the generator's start-up injector and the internal nodes of the kit buffers. trtol 3 passed at all five corners but cost 22 s of CPU a write cycle, and reltol 1e-3 stopped at 47 ns (trtol 3) or 253 ns (trtol 7). A 50 ns ramp passed at tt, ff and fs and stopped near 19 ns at ss and sf. The vdd ramp of the macro benches is now the same straight line given as 40 segments of 5 ns, whose breakpoints keep the step short in the ramp. With it, trtol 7 and reltol 1e-3 the function bench ran at all five corners. A trtol of 15 saved another fifth of the busy cycles' time but stopped in the second read phase at tt and sf.
