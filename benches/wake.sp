@@ -4,6 +4,9 @@
 .include $ROOT/benches/host/harness.sp
 .model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/host/wellsleep_host.vvp" "+wake"] delay={clock_to_q}
 
+* KLU took a quarter off the run at ss and left every figure where it was.
+.option klu
+
 .control
 * XSPICE parts would cut trtol to 1 for the whole deck, which triples the
 * time points of the macro; the bridges set their own breakpoints anyway.
