@@ -1,34 +1,32 @@
 #!/usr/bin/env python3
-"""Hold noise margin of the cell under test, once the array stand-in is shown to hold its data."""
+"""Hold noise margin of the cell under test, once the generator is shown to sit on its live reference."""
 
 import math
 import os
-import re
 import sys
 
 import snm
 
-LOAD_CELLS = 16
-STATE_FILE = "states.txt"
-NODE_NAME = re.compile(r"^v\(xload(\d+)\.(q|qb)\)$")
+OP_FILE = "hold_op.txt"
+OP_COLUMNS = ("v(sramvss)", "v(xbias.a1)", "v(xbias.a2)", "ref")
 # ngspice's note when the operating point fell back to a transient one
 FALLBACK_NOTE = "transient op"
+
+# The reference's dead state, and the second state that leakage can hold at
+# ss, carry under 0.015 nA. Its live state carries 0.04 to 2.7 nA over the
+# mismatch samples at tt.
+REF_RANGE = (0.02e-9, 3e-9)
 
 
 class HoldError(Exception):
     pass
 
 
-def written_high(index):
-    """True where the checkerboard puts q high."""
-    return index % 2 == 0
+def read_settled(path):
+    """Last row of the temperature sweep in hold_op.txt, by column name.
 
-
-def read_states(path):
-    """Storage-node voltages of every load cell at the last point of the release sweep.
-
-    Returns {index: (q, qb)}. The file is wrdata output (wr_vecnames, wr_singlescale):
-    the sweep column, then v(xloadN.q) and v(xloadN.qb) columns.
+    The file is wrdata output (wr_vecnames, wr_singlescale): the sweep column,
+    then the columns of OP_COLUMNS. Its last row is the corner's temperature.
     """
     try:
         with open(path) as handle:
@@ -40,49 +38,28 @@ def read_states(path):
     names, last = lines[0][1:], lines[-1][1:]
     if len(last) != len(names):
         raise HoldError(f"{path}: {len(names)} names but {len(last)} values")
+    missing = [name for name in OP_COLUMNS if name not in names]
+    if missing:
+        raise HoldError(f"{path}: no column {', '.join(missing)}")
 
-    nodes = {}
-    for name, text in zip(names, last):
-        match = NODE_NAME.match(name)
-        if not match:
-            raise HoldError(f"{path}: unexpected column {name}")
+    settled = {}
+    for name in OP_COLUMNS:
+        text = last[names.index(name)]
         try:
             value = float(text)
         except ValueError:
             raise HoldError(f"{path}: not a number: {text}")
         if not math.isfinite(value):
             raise HoldError(f"{path}: {name} is not finite")
-        key = (int(match.group(1)), match.group(2))
-        if key in nodes:
-            raise HoldError(f"{path}: {name} appears twice")
-        nodes[key] = value
-
-    cells = {}
-    for index in range(LOAD_CELLS):
-        try:
-            cells[index] = (nodes.pop((index, "q")), nodes.pop((index, "qb")))
-        except KeyError:
-            raise HoldError(f"{path}: load cell {index} is missing")
-    if nodes:
-        raise HoldError(f"{path}: {len(nodes)} nodes outside the {LOAD_CELLS} load cells")
-    return cells
+        settled[name] = value
+    return settled
 
 
-def wrong_cells(cells):
-    """Load cells that lost their data or sit near their metastable point.
-
-    A cell holds when its nodes are the right way round and apart by at least half
-    the span between the highest and lowest storage node, which is about the
-    retention voltage.
-    """
-    values = [value for pair in cells.values() for value in pair]
-    span = max(values) - min(values)
-    wrong = []
-    for index, (q, qb) in sorted(cells.items()):
-        split = q - qb if written_high(index) else qb - q
-        if not split >= 0.5 * span:
-            wrong.append(index)
-    return wrong
+def check_reference(settled):
+    current = settled["ref"]
+    if not REF_RANGE[0] <= current <= REF_RANGE[1]:
+        raise HoldError(f"the reference carries {1e9 * current:.3g} nA, outside "
+                        f"{1e9 * REF_RANGE[0]:g} to {1e9 * REF_RANGE[1]:g} nA, so it is not the live state")
 
 
 def check_log(path):
@@ -97,9 +74,7 @@ def check_log(path):
 
 def hold_margin(folder):
     check_log(os.path.join(folder, "run.log"))
-    wrong = wrong_cells(read_states(os.path.join(folder, STATE_FILE)))
-    if wrong:
-        raise HoldError(f"load cells lost the checkerboard: {', '.join(map(str, wrong))}")
+    check_reference(read_settled(os.path.join(folder, OP_FILE)))
     return snm.static_noise_margin(snm.read_curve(os.path.join(folder, "butterfly_a.txt"), "q"),
                                    snm.read_curve(os.path.join(folder, "butterfly_b.txt"), "qb"))
 

@@ -5,10 +5,6 @@ vdda vdda vdd 0
 vcell vcell 0 {vdd}
 .csparam supply = {vdd}
 
-* Gmin stepping in factors of 2 rather than 10. With the default, 2 of 30
-* samples at tt failed gmin and source stepping alike.
-.option gminfactor=2
-
 * sleep asserted, wordlines held low and bitlines at vdd
 * In sleep the column's precharge only holds each bitline at vdd, so one kit
 * buffer does that here for every bitline, and one more holds every wordline low.
@@ -50,27 +46,42 @@ xload13 bl bl wl vdda sramvss_load 0 holdload
 xload14 bl bl wl vdda sramvss_load 0 holdload
 xload15 bl bl wl vdda sramvss_load 0 holdload
 
-* Checkerboard, half the load cells with q high. A nodeset left the cells at
-* their metastable point, so each high node takes 10 uA from vwrite's control,
-* which returns to vdda through the on pull-up, and the first sweep takes it
-* to zero.
-vwrite write 0 0
-gwrite0 0 xload0.q write 0 10u
-gwrite1 0 xload1.qb write 0 10u
-gwrite2 0 xload2.q write 0 10u
-gwrite3 0 xload3.qb write 0 10u
-gwrite4 0 xload4.q write 0 10u
-gwrite5 0 xload5.qb write 0 10u
-gwrite6 0 xload6.q write 0 10u
-gwrite7 0 xload7.qb write 0 10u
-gwrite8 0 xload8.q write 0 10u
-gwrite9 0 xload9.qb write 0 10u
-gwrite10 0 xload10.q write 0 10u
-gwrite11 0 xload11.qb write 0 10u
-gwrite12 0 xload12.q write 0 10u
-gwrite13 0 xload13.qb write 0 10u
-gwrite14 0 xload14.q write 0 10u
-gwrite15 0 xload15.qb write 0 10u
+* checkerboard, each storage node tied to the rail it holds
+* A held cell sits within microvolts of these rails, so every leakage path of
+* the cell still flows into SramVSS, and the load has one DC state. Left
+* bistable, the load cells made the operating point fail at tt and ss.
+vhigh0 xload0.q vdda 0
+vlow0 xload0.qb sramvss_load 0
+vhigh1 xload1.qb vdda 0
+vlow1 xload1.q sramvss_load 0
+vhigh2 xload2.q vdda 0
+vlow2 xload2.qb sramvss_load 0
+vhigh3 xload3.qb vdda 0
+vlow3 xload3.q sramvss_load 0
+vhigh4 xload4.q vdda 0
+vlow4 xload4.qb sramvss_load 0
+vhigh5 xload5.qb vdda 0
+vlow5 xload5.q sramvss_load 0
+vhigh6 xload6.q vdda 0
+vlow6 xload6.qb sramvss_load 0
+vhigh7 xload7.qb vdda 0
+vlow7 xload7.q sramvss_load 0
+vhigh8 xload8.q vdda 0
+vlow8 xload8.qb sramvss_load 0
+vhigh9 xload9.qb vdda 0
+vlow9 xload9.q sramvss_load 0
+vhigh10 xload10.q vdda 0
+vlow10 xload10.qb sramvss_load 0
+vhigh11 xload11.qb vdda 0
+vlow11 xload11.q sramvss_load 0
+vhigh12 xload12.q vdda 0
+vlow12 xload12.qb sramvss_load 0
+vhigh13 xload13.qb vdda 0
+vlow13 xload13.q sramvss_load 0
+vhigh14 xload14.q vdda 0
+vlow14 xload14.qb sramvss_load 0
+vhigh15 xload15.qb vdda 0
+vlow15 xload15.q sramvss_load 0
 
 * cell under test beside the array, on its own supply and drivers
 xcell blt blt wlt vcell vssm 0 bitcell
@@ -88,12 +99,25 @@ rforceq forceq xcell.q 1e18
 vforceqb forceqb 0 0
 rforceqb forceqb xcell.qb 1e18
 
+* starting guesses for the live reference
+.nodeset v(sramvss)=0.4 v(xbias.vn)=0.3 v(xbias.vp)={vdd-0.33} v(xbias.vg)={vdd-0.5}
+.nodeset v(xbias.vx)={vdd-0.06} v(xbias.start)={vdd} v(xbias.timer)={vdd}
+
 .control
 set wr_singlescale
 set wr_vecnames
 
-* settled sleep level, the last point of the release sweep
-dc vwrite 1 0 -0.1
+* settled sleep level
+* The operating point is solved at 80 C and carried to the corner's temperature
+* by a DC sweep. Solved directly at 0 or 25 C, gmin and source stepping failed
+* for most samples, although the reference alone converges there.
+let corner_temp = $temp
+let temp_step = (corner_temp - 80) / 16
+save v(sramvss) v(xbias.a1) v(xbias.a2) v(xbias.g1) v(xbias.g2) i(vload) @n.xbias.xptat.xp0.nsg13_lv_pmos[ids]
++ v(xcell.q) v(xcell.qb)
+dc temp 80 $&corner_temp $&temp_step
+let ref = @n.xbias.xptat.xp0.nsg13_lv_pmos[ids]
+wrdata hold_op.txt v(sramvss) v(xbias.a1) v(xbias.a2) ref
 let last = length(v(sramvss)) - 1
 let sramvss_v = v(sramvss)[last]
 let a1_v = v(xbias.a1)[last]
@@ -101,17 +125,16 @@ let a2_v = v(xbias.a2)[last]
 let g1_v = v(xbias.g1)[last]
 let g2_v = v(xbias.g2)[last]
 let array_na = 1e9 * i(vload)[last]
-print sramvss_v a1_v a2_v g1_v g2_v array_na
-wrdata states.txt v(xload0.q) v(xload0.qb) v(xload1.q) v(xload1.qb) v(xload2.q) v(xload2.qb) v(xload3.q) v(xload3.qb) v(xload4.q) v(xload4.qb) v(xload5.q) v(xload5.qb) v(xload6.q) v(xload6.qb) v(xload7.q) v(xload7.qb) v(xload8.q) v(xload8.qb) v(xload9.q) v(xload9.qb) v(xload10.q) v(xload10.qb) v(xload11.q) v(xload11.qb) v(xload12.q) v(xload12.qb) v(xload13.q) v(xload13.qb) v(xload14.q) v(xload14.qb) v(xload15.q) v(xload15.qb)
+let ref_na = 1e9 * ref[last]
+print sramvss_v a1_v a2_v g1_v g2_v array_na ref_na
 
-* Butterfly at that level. The generator and the load are switched off first:
-* they no longer bear on the cell, and each sweep would otherwise start from a
-* fresh operating point of the whole circuit.
+* Butterfly at that level. The generator is switched off first: it no longer
+* bears on the cell, and each sweep would otherwise start from a fresh
+* operating point of the whole circuit.
 let step = (supply - sramvss_v) / 200
 set settled = $&sramvss_v
 set step = $&step
 alter vdd dc = 0
-alter vwrite dc = 0
 alter vhold dc = $settled
 alter rforceq = 1
 dc vforceq $settled $&supply $step

@@ -19,25 +19,20 @@ import hold  # noqa: E402
 
 TOLERANCE_MV = 3.0
 HIGH, LOW = 1.2, 0.5
+LIVE_REF = 0.45e-9
 
 
-def write_states(folder, cells, points=(0.0,)):
-    """wrdata file of the release sweep; points lists its steps, the last being the settled one.
-
-    cells maps each load cell's index to a list of (q, qb), one pair for each step.
-    """
-    names = " ".join(f"v(xload{index}.q) v(xload{index}.qb)" for index in range(hold.LOAD_CELLS))
-    lines = [" v-sweep " + names]
-    for step, point in enumerate(points):
-        values = [value for index in range(hold.LOAD_CELLS) for value in cells[index][step]]
-        lines.append(f" {point} " + " ".join(f"{value:.6e}" for value in values))
-    with open(os.path.join(folder, "states.txt"), "w") as handle:
+def write_op(folder, rows):
+    """hold_op.txt of the temperature sweep; rows are (temperature, sramvss, a1, a2, ref), the last settled."""
+    lines = [" temp-sweep v(sramvss) v(xbias.a1) v(xbias.a2) ref"]
+    for row in rows:
+        lines.append(" " + " ".join(f"{value:.6e}" for value in row))
+    with open(os.path.join(folder, "hold_op.txt"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
 
-def checkerboard_cells(points=1):
-    return {index: [(HIGH, LOW) if hold.written_high(index) else (LOW, HIGH)] * points
-            for index in range(hold.LOAD_CELLS)}
+def live_sweep(last_ref=LIVE_REF, first_ref=0.7e-9):
+    return [(80.0, 0.77, 0.88, 0.78, first_ref), (25.0, LOW, 0.55, 0.52, last_ref)]
 
 
 def write_butterfly(folder, trip_a, trip_b, low=LOW, high=HIGH, points=701):
@@ -64,7 +59,7 @@ class Folder(unittest.TestCase):
         self.scratch = tempfile.TemporaryDirectory()
         self.folder = self.scratch.name
         shutil.copy(os.path.join(CASES, "clean_run.log"), os.path.join(self.folder, "run.log"))
-        write_states(self.folder, checkerboard_cells())
+        write_op(self.folder, live_sweep())
         # trip points 0.80 and 0.95 V between 0.5 and 1.2 V: eyes of 0.25 and 0.40 V
         write_butterfly(self.folder, 0.80, 0.95)
 
@@ -94,38 +89,35 @@ class KnownAnswer(Folder):
         self.assertAlmostEqual(float(value), 250, delta=TOLERANCE_MV)
 
     def test_settled_point_is_the_last(self):
-        # the release sweep starts written and ends settled; only the end counts
-        cells = checkerboard_cells(points=2)
-        cells[4] = [(LOW, HIGH), (HIGH, LOW)]
-        write_states(self.folder, cells, points=(1.0, 0.0))
+        # the sweep starts at 80 C and ends at the corner; only the end counts
+        write_op(self.folder, live_sweep(last_ref=LIVE_REF, first_ref=5e-12))
         self.assertEqual(run_script(self.folder).returncode, 0)
-        cells[4] = [(HIGH, LOW), (LOW, HIGH)]
-        write_states(self.folder, cells, points=(1.0, 0.0))
+        write_op(self.folder, live_sweep(last_ref=5e-12, first_ref=LIVE_REF))
         self.assertFails(run_script(self.folder))
 
 
-class ArrayState(Folder):
-    def test_checkerboard_holds(self):
-        cells = hold.read_states(os.path.join(self.folder, "states.txt"))
-        self.assertEqual(len(cells), 16)
-        self.assertEqual(hold.wrong_cells(cells), [])
+class Reference(Folder):
+    def test_settled_values(self):
+        settled = hold.read_settled(os.path.join(self.folder, "hold_op.txt"))
+        self.assertEqual(settled["v(sramvss)"], LOW)
+        self.assertEqual(settled["ref"], LIVE_REF)
 
-    def test_flipped_cell(self):
-        cells = checkerboard_cells()
-        cells[7] = [(HIGH, LOW)]
-        write_states(self.folder, cells)
-        self.assertEqual(hold.wrong_cells(hold.read_states(os.path.join(self.folder, "states.txt"))), [7])
+    def test_dead_reference(self):
+        write_op(self.folder, live_sweep(last_ref=0.01e-9))
         self.assertFails(run_script(self.folder))
 
-    def test_inverse_pattern(self):
-        cells = {index: [(qb, q) for q, qb in pairs] for index, pairs in checkerboard_cells().items()}
-        write_states(self.folder, cells)
+    def test_reference_just_inside(self):
+        write_op(self.folder, live_sweep(last_ref=0.025e-9))
+        self.assertEqual(run_script(self.folder).returncode, 0)
+        write_op(self.folder, live_sweep(last_ref=2.8e-9))
+        self.assertEqual(run_script(self.folder).returncode, 0)
+
+    def test_reference_too_strong(self):
+        write_op(self.folder, live_sweep(last_ref=4e-9))
         self.assertFails(run_script(self.folder))
 
-    def test_metastable_cell(self):
-        cells = checkerboard_cells()
-        cells[0] = [(0.86, 0.84)]
-        write_states(self.folder, cells)
+    def test_negative_reference(self):
+        write_op(self.folder, live_sweep(last_ref=-LIVE_REF))
         self.assertFails(run_script(self.folder))
 
 
@@ -138,23 +130,23 @@ class BadInputs(Folder):
         os.remove(os.path.join(self.folder, "run.log"))
         self.assertFails(run_script(self.folder))
 
-    def test_missing_cell(self):
-        with open(os.path.join(self.folder, "states.txt")) as handle:
-            header, row = [line.split() for line in handle if line.strip()]
-        with open(os.path.join(self.folder, "states.txt"), "w") as handle:
-            handle.write(" ".join(header[:-2]) + "\n" + " ".join(row[:-2]) + "\n")
+    def test_missing_column(self):
+        with open(os.path.join(self.folder, "hold_op.txt")) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+        with open(os.path.join(self.folder, "hold_op.txt"), "w") as handle:
+            handle.write("\n".join(" ".join(row[:-1]) for row in rows) + "\n")
         self.assertFails(run_script(self.folder))
 
-    def test_no_state_file(self):
-        os.remove(os.path.join(self.folder, "states.txt"))
+    def test_no_op_file(self):
+        os.remove(os.path.join(self.folder, "hold_op.txt"))
         self.assertFails(run_script(self.folder))
 
     def test_garbled_number(self):
-        shutil.copy(os.path.join(CASES, "garbled_states.txt"), os.path.join(self.folder, "states.txt"))
+        shutil.copy(os.path.join(CASES, "garbled_op.txt"), os.path.join(self.folder, "hold_op.txt"))
         self.assertFails(run_script(self.folder))
 
     def test_short_row(self):
-        shutil.copy(os.path.join(CASES, "short_states.txt"), os.path.join(self.folder, "states.txt"))
+        shutil.copy(os.path.join(CASES, "short_op.txt"), os.path.join(self.folder, "hold_op.txt"))
         self.assertFails(run_script(self.folder))
 
     def test_missing_butterfly(self):
