@@ -70,3 +70,9 @@ XSPICE parts make ngspice cut `trtol` from 7 to 1 for the whole deck, which doub
 
 ## Function run stopped in the supply ramp at tt
 With the generator of the sleep-bench landing, the function deck (KLU, trtol 7 for the XSPICE parts, the project's reltol of 1e-4) stopped 51 ns into the 200 ns supply ramp at tt with a time step too small, after 26 accepted points. The nodes moving fastest at the last good point were the generator's start-up injector and the internal nodes of the kit buffers. trtol 3 passed at all five corners but cost 22 s of CPU a write cycle, and reltol 1e-3 stopped at 47 ns (trtol 3) or 253 ns (trtol 7). A 50 ns ramp passed at tt, ff and fs and stopped near 19 ns at ss and sf. The vdd ramp of the macro benches is now the same straight line given as 40 segments of 5 ns, whose breakpoints keep the step short in the ramp. With it, trtol 7 and reltol 1e-3 the function bench ran at all five corners. A trtol of 15 saved another fifth of the busy cycles' time but stopped in the second read phase at tt and sf.
+
+## Reference with no live state under mismatch
+The hold bench lost 6 of 30 samples at tt and ss to a failed operating point. With the load cells tied to their held levels the load has one state, yet at ss 6 samples still failed, and a loop-break sweep of the reference at vn (30 seeds, nominal supply) showed why: in 2 of 30 samples at ss the loop crossed unity gain only below 1 pA, so there was no live state, and the live current spread over 0.0005 to 0.84 nA (1.8 in ln I at one sigma). The 1 : 8 pair of cell pull-ups and the four-device NMOS mirrors carry offsets of the same order as the 50 to 60 mV across the pair. With a 0.3 x 8 um pair at 1 : 12 and mirrors of thirteen 1 um devices in series, the sweep found one live crossing in every sample at all five corners, with 0.26 in ln I at ss and 0.14 at ff. That generator has not landed yet, because its larger gates on vn and vp slow the clamp gates' settling (148 us at tt) past the power-up timer (bias_ok after 60 us), and its start-up bench found a dead operating point at sf.
+
+## Hold operating point failed when cold
+Even with a reference that converges alone at ss, the whole hold deck failed dynamic gmin, true gmin and source stepping at 0 C and 25 C, while the same samples converged at 50 and 70 C. Fixing start, SramVSS, the clamp gates or A1 and A2 with sources did not help, nor did KLU, gmin or abstol of 1e-12, reltol 1e-3, rshunt or more iterations. Removing either replica branch with its clamps let it converge. The bench now solves the operating point at 80 C and carries it to the corner's temperature with a DC sweep in 16 steps, which converged in every sample at all five corners and costs about 13 s of CPU a sample with the butterfly.

@@ -45,9 +45,11 @@ Note that the off pull-up barely moves with retention. At ff it carries 66 pA at
 
 ## The hold bench
 
-The hold row runs benches/hold.sp at every corner with 30 mismatch samples, and the bias generator's devices are sampled with the rest. The deck puts the sleeping generator on a stand-in for the array (below), holds every wordline low and every bitline at vdd through kit buffers, and finds the settled SramVSS as a DC operating point. Each load cell's high node takes a write current while the operating point is found, and a DC sweep then releases it to zero, because nodesets alone left the cells metastable. The cell under test sits beside the load on its own supply, with its vssm held at the settled SramVSS, and its butterfly (wordline low, bitlines at vdd) is measured as in the read bench. The generator and the load are turned off for the butterfly, so each sweep starts from a trivial operating point. benches/hold.py fails a run whose operating point fell back to ngspice's transient one, or whose load cells lost their checkerboard, and otherwise prints `snm_mv`. The deck prints `sramvss_v`, `a1_v`, `a2_v`, the clamp gates `g1_v` and `g2_v`, and `array_na`, the current that the load sinks into SramVSS.
+The hold row runs benches/hold.sp at every corner with 30 mismatch samples, and the bias generator's devices are sampled with the rest. The deck puts the sleeping generator on a stand-in for the array (below), holds every wordline low and every bitline at vdd through kit buffers, and finds the settled SramVSS as a DC operating point. Each load cell's storage nodes are tied by 0 V sources to vdda and to SramVSS, as the start-up bench does for the whole array. A held cell sits within microvolts of those rails, so every leakage path still ends in SramVSS, and the load has a single DC state. The operating point is solved at 80 C and carried to the corner's temperature by a DC sweep in 16 steps, because it failed when solved directly at 0 and 25 C (see the failure record). The cell under test sits beside the load on its own supply, with its vssm held at the settled SramVSS, and its butterfly (wordline low, bitlines at vdd) is measured as in the read bench. The generator is turned off for the butterfly, so each sweep starts from a trivial operating point.
 
-A sample costs 12 to 42 s of CPU (ff and fs 12 s, sf 19 s, tt 36 s, ss 42 s, the last two raised by their failing samples, which run through every fallback), against several minutes with the full array.
+benches/hold.py prints `snm_mv` only when the log shows no fallback to ngspice's transient operating point and the reference (the diode of the weak-inversion pair) carries 0.02 to 3 nA at the corner's temperature. The dead state, and the second state that leakage can hold at ss, carry under 0.015 nA. The deck prints `sramvss_v`, `a1_v`, `a2_v`, the clamp gates `g1_v` and `g2_v`, `array_na` (the current that the load sinks into SramVSS) and `ref_na`.
+
+A sample costs about 13 s of CPU at every corner.
 
 ## The array stand-in
 
@@ -78,4 +80,14 @@ The NFET stack (A2) is the lower one at tt, ss, ff and sf, and the PFET stack (A
 
 The spread of SramVSS is the weak point. Its sigma is 47 to 71 mV at tt, ff, sf and fs, twice the architecture's 35 mV budget, and it follows A1 and A2 (sigma up to 65 and 54 mV at tt, 82 mV for A1 at sf). With the measured spread in place of the budget, the sweep moves the hold edge to 0.449 V at tt, 0.293 V at ss, 0.436 V at ff, 0.480 V at sf and 0.334 V at fs, and it predicts the bench's mean and mean - 3 sigma within 5 mV at every corner (at ff, 199.2 and 107.6 mV against 200.9 and 110.4 mV). ff keeps the least margin, so its retention must not drop below about 0.44 V (SramVSS 0.88 V) while the spread stays this large.
 
-Some samples find no operating point at all: 6 of 30 at tt, 6 at ss and 1 at sf fail dynamic gmin, true gmin and source stepping alike. ngspice's transient fallback is not a settled level, so the bench refuses it, and the row is not measured at those three corners. The generator before its single-column timer lost 1, 5 and 2 samples there. Gmin steps in factors of 2 (`.option gminfactor=2`) recovered two such samples at tt, and a supply-ramp sweep lost 12 of 30 at tt, since it cannot follow the reference's start-up. A trial generator with one more device on its timer node lost 2 of 30 at ff as well, so the convergence is fragile. The generator needs an operating point that converges under mismatch, and replica stacks whose mismatch stays near the 35 mV budget.
+With the tied load and the temperature sweep, every sample of the committed generator finds an operating point at tt (mean - 3 sigma 225.5 mV over 30 samples), but its reference has no single live state under mismatch. At ss 4 of 30 samples settle on a reference outside 0.02 to 3 nA, among them one at 0.5 pA with SramVSS at 0.551 V, and one more fails the butterfly's operating point. A generator with a 0.3 x 8 um pair at 1 : 12 and mirrors of thirteen 1 um devices was run in scratch at all five corners and converged in 30 of 30 samples at each:
+
+| Corner | SramVSS mean, sigma (V) | Reference (nA) | Hold SNM mean, sigma (mV) | Mean - 3 sigma (mV) |
+|---|---|---|---|---|
+| tt, 1.2 V, 25 C | 0.401, 0.019 | 0.34 to 1.04 | 340.7, 9.5 | 312.1 |
+| ss, 1.08 V, 0 C | 0.303, 0.001 | 0.26 to 1.03 | 339.7, 5.5 | 323.2 |
+| ff, 1.32 V, 70 C | 0.768, 0.018 | 0.54 to 1.26 | 205.6, 11.1 | 172.2 |
+| sf, 1.08 V, 0 C | 0.281, 0.004 | 0.28 to 1.07 | 326.2, 7.5 | 303.8 |
+| fs, 1.08 V, 70 C | 0.381, 0.011 | 0.40 to 1.06 | 285.8, 7.5 | 263.4 |
+
+Its SramVSS spread is within the 35 mV budget at every corner. It has not replaced the committed generator yet, because the start-up bench showed bias_ok rising before the clamp gates settle at tt and sf, and a dead operating point at sf.
