@@ -5,13 +5,15 @@
 .model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/host/wellsleep_host.vvp" "+read"] delay={clock_to_q}
 
 * KLU cuts the busy cycles' time by a fifth on this 3000-device matrix.
+* The project's reltol stays, because the default moved access_ns at ss from
+* 3.209 to 3.332 ns.
 .option klu
 
 .control
 * XSPICE parts would cut trtol to 1 for the whole deck, which doubles the
-* time points of the macro. At 7, nine of ten mismatch samples at ss stopped
-* in the supply ramp with a time step too small, so 3.
-set xtrtol=3
+* time points of the macro. With the stepped supply ramp, 7 ran all eleven
+* runs at ss in a quarter less time than 3, with access_ns within 0.4%.
+set xtrtol=7
 save clk ce we mark done vdd v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 tran 10p 440n 0 5n uic
 set wr_singlescale

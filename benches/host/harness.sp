@@ -3,21 +3,37 @@
 * plusarg picks the sequence.
 
 * supplies from 0 V, each deck starts with uic
-* The vdd ramp is the same straight line as the others, given as 40 segments.
-* Their corners cap the time step at a few ns, because the macro stopped in the
-* ramp with a time step too small at tt when the step was left to grow.
+* The vdd ramp is the same straight line as the others, given as 100 segments.
+* Their corners hold the time step under 2 ns, because the macro stopped in the
+* ramp with a time step too small when the step was left to grow (at tt, and
+* with 5 ns segments in 7 of 10 read mismatch samples at ss).
 .param ramp = 200n
 vdd vdd 0 pwl(0 0
-+ {1*ramp/40} {1*vdd/40} {2*ramp/40} {2*vdd/40} {3*ramp/40} {3*vdd/40} {4*ramp/40} {4*vdd/40}
-+ {5*ramp/40} {5*vdd/40} {6*ramp/40} {6*vdd/40} {7*ramp/40} {7*vdd/40} {8*ramp/40} {8*vdd/40}
-+ {9*ramp/40} {9*vdd/40} {10*ramp/40} {10*vdd/40} {11*ramp/40} {11*vdd/40} {12*ramp/40} {12*vdd/40}
-+ {13*ramp/40} {13*vdd/40} {14*ramp/40} {14*vdd/40} {15*ramp/40} {15*vdd/40} {16*ramp/40} {16*vdd/40}
-+ {17*ramp/40} {17*vdd/40} {18*ramp/40} {18*vdd/40} {19*ramp/40} {19*vdd/40} {20*ramp/40} {20*vdd/40}
-+ {21*ramp/40} {21*vdd/40} {22*ramp/40} {22*vdd/40} {23*ramp/40} {23*vdd/40} {24*ramp/40} {24*vdd/40}
-+ {25*ramp/40} {25*vdd/40} {26*ramp/40} {26*vdd/40} {27*ramp/40} {27*vdd/40} {28*ramp/40} {28*vdd/40}
-+ {29*ramp/40} {29*vdd/40} {30*ramp/40} {30*vdd/40} {31*ramp/40} {31*vdd/40} {32*ramp/40} {32*vdd/40}
-+ {33*ramp/40} {33*vdd/40} {34*ramp/40} {34*vdd/40} {35*ramp/40} {35*vdd/40} {36*ramp/40} {36*vdd/40}
-+ {37*ramp/40} {37*vdd/40} {38*ramp/40} {38*vdd/40} {39*ramp/40} {39*vdd/40} {40*ramp/40} {40*vdd/40})
++ {1*ramp/100} {1*vdd/100} {2*ramp/100} {2*vdd/100} {3*ramp/100} {3*vdd/100} {4*ramp/100} {4*vdd/100}
++ {5*ramp/100} {5*vdd/100} {6*ramp/100} {6*vdd/100} {7*ramp/100} {7*vdd/100} {8*ramp/100} {8*vdd/100}
++ {9*ramp/100} {9*vdd/100} {10*ramp/100} {10*vdd/100} {11*ramp/100} {11*vdd/100} {12*ramp/100} {12*vdd/100}
++ {13*ramp/100} {13*vdd/100} {14*ramp/100} {14*vdd/100} {15*ramp/100} {15*vdd/100} {16*ramp/100} {16*vdd/100}
++ {17*ramp/100} {17*vdd/100} {18*ramp/100} {18*vdd/100} {19*ramp/100} {19*vdd/100} {20*ramp/100} {20*vdd/100}
++ {21*ramp/100} {21*vdd/100} {22*ramp/100} {22*vdd/100} {23*ramp/100} {23*vdd/100} {24*ramp/100} {24*vdd/100}
++ {25*ramp/100} {25*vdd/100} {26*ramp/100} {26*vdd/100} {27*ramp/100} {27*vdd/100} {28*ramp/100} {28*vdd/100}
++ {29*ramp/100} {29*vdd/100} {30*ramp/100} {30*vdd/100} {31*ramp/100} {31*vdd/100} {32*ramp/100} {32*vdd/100}
++ {33*ramp/100} {33*vdd/100} {34*ramp/100} {34*vdd/100} {35*ramp/100} {35*vdd/100} {36*ramp/100} {36*vdd/100}
++ {37*ramp/100} {37*vdd/100} {38*ramp/100} {38*vdd/100} {39*ramp/100} {39*vdd/100} {40*ramp/100} {40*vdd/100}
++ {41*ramp/100} {41*vdd/100} {42*ramp/100} {42*vdd/100} {43*ramp/100} {43*vdd/100} {44*ramp/100} {44*vdd/100}
++ {45*ramp/100} {45*vdd/100} {46*ramp/100} {46*vdd/100} {47*ramp/100} {47*vdd/100} {48*ramp/100} {48*vdd/100}
++ {49*ramp/100} {49*vdd/100} {50*ramp/100} {50*vdd/100} {51*ramp/100} {51*vdd/100} {52*ramp/100} {52*vdd/100}
++ {53*ramp/100} {53*vdd/100} {54*ramp/100} {54*vdd/100} {55*ramp/100} {55*vdd/100} {56*ramp/100} {56*vdd/100}
++ {57*ramp/100} {57*vdd/100} {58*ramp/100} {58*vdd/100} {59*ramp/100} {59*vdd/100} {60*ramp/100} {60*vdd/100}
++ {61*ramp/100} {61*vdd/100} {62*ramp/100} {62*vdd/100} {63*ramp/100} {63*vdd/100} {64*ramp/100} {64*vdd/100}
++ {65*ramp/100} {65*vdd/100} {66*ramp/100} {66*vdd/100} {67*ramp/100} {67*vdd/100} {68*ramp/100} {68*vdd/100}
++ {69*ramp/100} {69*vdd/100} {70*ramp/100} {70*vdd/100} {71*ramp/100} {71*vdd/100} {72*ramp/100} {72*vdd/100}
++ {73*ramp/100} {73*vdd/100} {74*ramp/100} {74*vdd/100} {75*ramp/100} {75*vdd/100} {76*ramp/100} {76*vdd/100}
++ {77*ramp/100} {77*vdd/100} {78*ramp/100} {78*vdd/100} {79*ramp/100} {79*vdd/100} {80*ramp/100} {80*vdd/100}
++ {81*ramp/100} {81*vdd/100} {82*ramp/100} {82*vdd/100} {83*ramp/100} {83*vdd/100} {84*ramp/100} {84*vdd/100}
++ {85*ramp/100} {85*vdd/100} {86*ramp/100} {86*vdd/100} {87*ramp/100} {87*vdd/100} {88*ramp/100} {88*vdd/100}
++ {89*ramp/100} {89*vdd/100} {90*ramp/100} {90*vdd/100} {91*ramp/100} {91*vdd/100} {92*ramp/100} {92*vdd/100}
++ {93*ramp/100} {93*vdd/100} {94*ramp/100} {94*vdd/100} {95*ramp/100} {95*vdd/100} {96*ramp/100} {96*vdd/100}
++ {97*ramp/100} {97*vdd/100} {98*ramp/100} {98*vdd/100} {99*ramp/100} {99*vdd/100} {100*ramp/100} {100*vdd/100})
 vdda vdda 0 pwl(0 0 {ramp} {vdd})
 vio vio 0 pwl(0 0 {ramp} {vdd})
 .csparam supply = {vdd}

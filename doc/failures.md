@@ -69,7 +69,7 @@ The sleep bench ran once outside CI at ss, 1.08 V, 0 C and tt, 1.2 V, 25 C with 
 XSPICE parts make ngspice cut `trtol` from 7 to 1 for the whole deck, which doubles the time points of the macro, so the first decks set it back to 7. With the tightened `gmin` and `abstol`, nine of ten mismatch samples of the read bench at ss then stopped in the supply ramp near 120 ns with a time step too small, and a function run with `reltol` 1e-3 stopped at 71 ns. The read and power decks now use 3, which ran all eleven read runs at ss, and only the function deck, which has no mismatch samples, keeps 7 with the project's `reltol`.
 
 ## Function run stopped in the supply ramp at tt
-With the generator of the sleep-bench landing, the function deck (KLU, trtol 7 for the XSPICE parts, the project's reltol of 1e-4) stopped 51 ns into the 200 ns supply ramp at tt with a time step too small, after 26 accepted points. The nodes moving fastest at the last good point were the generator's start-up injector and the internal nodes of the kit buffers. trtol 3 passed at all five corners but cost 22 s of CPU a write cycle, and reltol 1e-3 stopped at 47 ns (trtol 3) or 253 ns (trtol 7). A 50 ns ramp passed at tt, ff and fs and stopped near 19 ns at ss and sf. The vdd ramp of the macro benches is now the same straight line given as 40 segments of 5 ns, whose breakpoints keep the step short in the ramp. With it, trtol 7 and reltol 1e-3 the function bench ran at all five corners. A trtol of 15 saved another fifth of the busy cycles' time but stopped in the second read phase at tt and sf.
+With the generator of the sleep-bench landing, the function deck (KLU, trtol 7 for the XSPICE parts, the project's reltol of 1e-4) stopped 51 ns into the 200 ns supply ramp at tt with a time step too small, after 26 accepted points. The nodes moving fastest at the last good point were the generator's start-up injector and the internal nodes of the kit buffers. trtol 3 passed at all five corners but cost 22 s of CPU a write cycle, and reltol 1e-3 stopped at 47 ns (trtol 3) or 253 ns (trtol 7). A 50 ns ramp passed at tt, ff and fs and stopped near 19 ns at ss and sf. The vdd ramp of the macro benches is now the same straight line given in segments, whose breakpoints keep the step short in the ramp. With 40 segments of 5 ns, trtol 7 and reltol 1e-3 the function bench ran at all five corners, but 7 of 10 read mismatch samples at ss still stopped near 122 ns with trtol 7. With 100 segments of 2 ns all eleven read runs at ss passed with trtol 7. A trtol of 15 saved another fifth of the function bench's busy cycles but stopped in its second read phase at tt and sf.
 
 ## Reference with no live state under mismatch
 The hold bench lost 6 of 30 samples at tt and ss to a failed operating point. With the load cells tied to their held levels the load has one state, yet at ss 6 samples still failed, and a loop-break sweep of the reference at vn (30 seeds, nominal supply) showed why: in 2 of 30 samples at ss the loop crossed unity gain only below 1 pA, so there was no live state, and the live current spread over 0.0005 to 0.84 nA (1.8 in ln I at one sigma). The 1 : 8 pair of cell pull-ups and the four-device NMOS mirrors carry offsets of the same order as the 50 to 60 mV across the pair. With a 0.3 x 8 um pair at 1 : 12 and mirrors of thirteen 1 um devices in series, the sweep found one live crossing in every sample at all five corners, with 0.26 in ln I at ss and 0.14 at ff. That generator has not landed yet, because its larger gates on vn and vp slow the clamp gates' settling (148 us at tt) past the power-up timer (bias_ok after 60 us), and its start-up bench found a dead operating point at sf.
