@@ -304,3 +304,15 @@ from ``signoff sim`` runs of that bench on the schematic.
      - none yet: mean minus three sigma still holds wherever measured
        (110.4 mV at ff)
      - hold_snm at five corners
+   * - 11
+     - Macro benches stopped in the supply ramp, and the function bench
+       cost 25 to 31 minutes a corner
+     - function at tt: time step too small 51 ns into the ramp; read at ss:
+       7 of 10 mismatch samples stopped at 122 ns
+     - blocks function_typical and the 30-minute CI budget
+     - vdd ramps as 100 straight segments of 2 ns, whose breakpoints hold the
+       step short; the function bench runs at the default reltol with KLU
+       (about 11 minutes a corner), read and power at trtol 7. Read and wake
+       keep reltol 1e-4, since 1e-3 moved the access time by 0.12 ns
+     - function at five corners, read at ss with 10 samples, power at tt,
+       wake at ss
