@@ -12,10 +12,10 @@ OP_COLUMNS = ("v(sramvss)", "v(xbias.a1)", "v(xbias.a2)", "ref")
 # ngspice's note when the operating point fell back to a transient one
 FALLBACK_NOTE = "transient op"
 
-# The reference's dead state, and the second state that leakage can hold at
-# ss, carry under 0.015 nA. Its live state carries 0.04 to 2.7 nA over the
-# mismatch samples at tt.
-REF_RANGE = (0.02e-9, 3e-9)
+# The reference's dead state carries a few pA. Its live state (the diode of the
+# weak-inversion pair) carries 0.26 to 1.22 nA over the mismatch samples at
+# the five corners.
+REF_RANGE = (0.1e-9, 3e-9)
 
 
 class HoldError(Exception):

@@ -113,10 +113,10 @@ set wr_vecnames
 * for most samples, although the reference alone converges there.
 let corner_temp = $temp
 let temp_step = (corner_temp - 80) / 16
-save v(sramvss) v(xbias.a1) v(xbias.a2) v(xbias.g1) v(xbias.g2) i(vload) @n.xbias.xptat.xp0.nsg13_lv_pmos[ids]
+save v(sramvss) v(xbias.a1) v(xbias.a2) v(xbias.g1) v(xbias.g2) i(vload) @n.xbias.xptat.nsg13_lv_pmos[ids]
 + v(xcell.q) v(xcell.qb)
 dc temp 80 $&corner_temp $&temp_step
-let ref = @n.xbias.xptat.xp0.nsg13_lv_pmos[ids]
+let ref = @n.xbias.xptat.nsg13_lv_pmos[ids]
 wrdata hold_op.txt v(sramvss) v(xbias.a1) v(xbias.a2) ref
 let last = length(v(sramvss)) - 1
 let sramvss_v = v(sramvss)[last]

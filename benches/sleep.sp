@@ -172,10 +172,13 @@ cq15 q15 0 20f
 .ic v(xarr.xr15.xc0.qb)=0.3 v(xarr.xr15.xc0.q)=0 v(xarr.xr15.xc1.q)=0.3 v(xarr.xr15.xc1.qb)=0 v(xarr.xr15.xc2.qb)=0.3 v(xarr.xr15.xc2.q)=0 v(xarr.xr15.xc3.q)=0.3 v(xarr.xr15.xc3.qb)=0 v(xarr.xr15.xc4.qb)=0.3 v(xarr.xr15.xc4.q)=0 v(xarr.xr15.xc5.q)=0.3 v(xarr.xr15.xc5.qb)=0 v(xarr.xr15.xc6.qb)=0.3 v(xarr.xr15.xc6.q)=0 v(xarr.xr15.xc7.q)=0.3 v(xarr.xr15.xc7.qb)=0 v(xarr.xr15.xc8.qb)=0.3 v(xarr.xr15.xc8.q)=0 v(xarr.xr15.xc9.q)=0.3 v(xarr.xr15.xc9.qb)=0 v(xarr.xr15.xc10.qb)=0.3 v(xarr.xr15.xc10.q)=0 v(xarr.xr15.xc11.q)=0.3 v(xarr.xr15.xc11.qb)=0 v(xarr.xr15.xc12.qb)=0.3 v(xarr.xr15.xc12.q)=0 v(xarr.xr15.xc13.q)=0.3 v(xarr.xr15.xc13.qb)=0 v(xarr.xr15.xc14.qb)=0.3 v(xarr.xr15.xc14.q)=0 v(xarr.xr15.xc15.q)=0.3 v(xarr.xr15.xc15.qb)=0
 
 * settling detector
-* settle is 1 while sleep is high and SramVSS moves by less than 10 V/s (1 mV
-* in 100 us). Its 100 us average must reach 0.9, so a turning point can't end
-* the dwell.
-bsettle settle 0 v = (v(sleep) > 0.5 * v(vdd)) * (abs(ddt(v(sramvss))) < 10)
+* settle is 1 while sleep and bias_ok are high, the power-up timer is within
+* 20 mV of vdd and SramVSS moves by less than 10 V/s (1 mV in 100 us). Its
+* 100 us average must reach 0.9, so a turning point can't end the dwell.
+* Sleep is raised before bias_ok here, which the controller never does, and
+* until the timer reaches the rail its inverter draws microamperes from vdd.
+bsettle settle 0 v = (v(sleep) > 0.5 * v(vdd)) * (v(bias_ok) > 0.5 * v(vdd)) * (v(vdd) - v(xbias.timer) < 0.02)
++ * (abs(ddt(v(sramvss))) < 10)
 rsettle settle settled 100meg
 csettle settled 0 1p
 

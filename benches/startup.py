@@ -14,12 +14,15 @@ OP_COLUMNS = ("v(sramvss)", "v(xbias.g1)", "v(xbias.g2)", "v(xbias.start)", "ref
 RAMP_COLUMNS = ("time", "v(vdd)", "v(sramvss)", "v(xbias.g1)", "v(xbias.g2)", "v(xbias.start)", "v(bias_ok)",
                 "v(settled)", "ref")
 
-# The live reference carries 0.34 to 0.75 nA at the five corners, and its dead
+# The live reference carries 0.46 to 0.75 nA at the five corners, and its dead
 # state under 10 pA.
 REF_FLOOR = 0.1e-9
 REF_RANGE = (0.15e-9, 1.5e-9)
 
 CLAMP_TOLERANCE = 2e-3
+# bias_ok must rise at least this many times the clamp gates' settling time
+# after the ramp, so that the timer still covers them under mismatch.
+READY_MARGIN = 2.0
 SETTLED_LEVEL = 0.9
 RAMP_DONE = 0.999
 
@@ -91,14 +94,14 @@ def figures(op, ramp):
     results = [
         ("dwell_us", 1e6 * time[-1]),
         ("sramvss_v", ramp["v(sramvss)"][-1]),
-        ("sramvss_op_v", op["v(sramvss)"][0]),
+        ("sramvss_op_v", op["v(sramvss)"][-1]),
         ("ref_na", 1e9 * ramp["ref"][-1]),
-        ("ref_op_na", 1e9 * op["ref_op"][0]),
+        ("ref_op_na", 1e9 * op["ref_op"][-1]),
         ("start_v", ramp["v(xbias.start)"][-1]),
     ]
-    leak = op["leak_op"][0]
+    leak = op["leak_op"][-1]
     if leak > 0:
-        results.append(("release_ratio", op["release_op"][0] / leak))
+        results.append(("release_ratio", op["release_op"][-1] / leak))
 
     problems = []
     clamp = None
@@ -111,20 +114,21 @@ def figures(op, ramp):
     try:
         ready = rise_time(time, ramp["v(bias_ok)"], 0.5 * supply[-1])
         results.append(("bias_ok_us", 1e6 * (ready - ramp_end)))
-        if clamp is not None and ready <= clamp:
-            problems.append("bias_ok rose before the clamp gates settled")
+        if clamp is not None and ready - ramp_end < READY_MARGIN * max(clamp - ramp_end, 0.0):
+            problems.append(f"bias_ok rose less than {READY_MARGIN:g} times the clamp gates' settling "
+                            f"time after the ramp")
     except StartupError as error:
         problems.append(str(error))
 
-    if op["ref_op"][0] < REF_FLOOR:
-        problems.append(f"the operating point is not live ({1e9 * op['ref_op'][0]:.3g} nA)")
+    if op["ref_op"][-1] < REF_FLOOR:
+        problems.append(f"the operating point is not live ({1e9 * op['ref_op'][-1]:.3g} nA)")
     if not REF_RANGE[0] <= ramp["ref"][-1] <= REF_RANGE[1]:
         problems.append(f"the reference current after the ramp is {1e9 * ramp['ref'][-1]:.3g} nA, "
                         f"outside {1e9 * REF_RANGE[0]:g} to {1e9 * REF_RANGE[1]:g} nA")
     if ramp["v(settled)"][-1] < SETTLED_LEVEL:
         problems.append("the run ended before SramVSS and the clamp gates settled")
     if not problems:
-        results.insert(0, ("error_mv", 1e3 * abs(ramp["v(sramvss)"][-1] - op["v(sramvss)"][0])))
+        results.insert(0, ("error_mv", 1e3 * abs(ramp["v(sramvss)"][-1] - op["v(sramvss)"][-1])))
     return results, problems
 
 

@@ -590,20 +590,27 @@ set wr_singlescale
 set wr_vecnames
 
 * operating point
-op
-let ref_op = @n.xbias.xptat.xp0.nsg13_lv_pmos[ids]
+* Solved at 80 C and carried to the corner's temperature by a DC sweep, as in
+* the hold bench. Solved directly at sf, 1.08 V, 0 C, it landed on the dead
+* state of the reference.
+let corner_temp = $temp
+let temp_step = (corner_temp - 80) / 16
+save v(sramvss) v(xbias.g1) v(xbias.g2) v(xbias.start) @n.xbias.xptat.nsg13_lv_pmos[ids]
++ @n.xbias.xstartleak.nsg13_lv_pmos[ids] @n.xprobe.nsg13_lv_pmos[ids]
+dc temp 80 $&corner_temp $&temp_step
+let ref_op = @n.xbias.xptat.nsg13_lv_pmos[ids]
 let leak_op = @n.xbias.xstartleak.nsg13_lv_pmos[ids]
 let release_op = @n.xprobe.nsg13_lv_pmos[ids]
 wrdata startup_op.txt v(sramvss) v(xbias.g1) v(xbias.g2) v(xbias.start) ref_op leak_op release_op
 
 * ramp, then run until settled or 10 ms
-save v(vdd) v(sleep) v(sramvss) v(xbias.g1) v(xbias.g2) v(xbias.start) v(bias_ok) v(settled) @n.xbias.xptat.xp0.nsg13_lv_pmos[ids]
+save v(vdd) v(sleep) v(sramvss) v(xbias.g1) v(xbias.g2) v(xbias.start) v(bias_ok) v(settled) @n.xbias.xptat.nsg13_lv_pmos[ids]
 stop when v(settled) > 0.9
 tran 50n 10m 0 20u uic
 let n = length(time) - 1
 let dwell_us = 1e6 * time[n]
 print dwell_us
-let ref = @n.xbias.xptat.xp0.nsg13_lv_pmos[ids]
+let ref = @n.xbias.xptat.nsg13_lv_pmos[ids]
 wrdata startup_ramp.txt v(vdd) v(sramvss) v(xbias.g1) v(xbias.g2) v(xbias.start) v(bias_ok) v(settled) ref
 .endc
 

@@ -16,6 +16,26 @@ xn2 n1 g n2 b sg13_lv_nmos w=0.30u l=0.13u
 xn3 n2 g s  b sg13_lv_nmos w=0.30u l=0.13u
 .ends biasgen_ncol4
 
+* reference mirror unit, thirteen 1 um devices in series
+* The area keeps the mirrors' offset small against the pair's UT ln 12. With
+* the four-device column the reference had no live state in 2 of 30 samples at
+* ss, 1.08 V, 0 C.
+.subckt biasgen_nmir d g s b
+xn0 d   g n0  b sg13_lv_nmos w=1u l=0.13u
+xn1 n0  g n1  b sg13_lv_nmos w=1u l=0.13u
+xn2 n1  g n2  b sg13_lv_nmos w=1u l=0.13u
+xn3 n2  g n3  b sg13_lv_nmos w=1u l=0.13u
+xn4 n3  g n4  b sg13_lv_nmos w=1u l=0.13u
+xn5 n4  g n5  b sg13_lv_nmos w=1u l=0.13u
+xn6 n5  g n6  b sg13_lv_nmos w=1u l=0.13u
+xn7 n6  g n7  b sg13_lv_nmos w=1u l=0.13u
+xn8 n7  g n8  b sg13_lv_nmos w=1u l=0.13u
+xn9 n8  g n9  b sg13_lv_nmos w=1u l=0.13u
+xn10 n9 g n10 b sg13_lv_nmos w=1u l=0.13u
+xn11 n10 g n11 b sg13_lv_nmos w=1u l=0.13u
+xn12 n11 g s  b sg13_lv_nmos w=1u l=0.13u
+.ends biasgen_nmir
+
 * 4 x 4 array of cell pull-ups (P1, P2 and the clamp unit)
 .subckt biasgen_p4x4 d g s b
 xc0 d g s b biasgen_pcol4
@@ -72,26 +92,33 @@ xscm10 t2 vg t1   vdda sg13_lv_pmos w=0.15u l=10u
 xscm11 t3 vg t2   vdda sg13_lv_pmos w=0.15u l=10u
 xscm12 vg vg t3   vdda sg13_lv_pmos w=0.15u l=10u
 
-* weak-inversion pair, 1 : 8, sets vdda - vx to UT ln 8
-xptat vp vp vdda vdda biasgen_pcol4
-xptat0 vn vp vx vdda biasgen_pcol4
-xptat1 vn vp vx vdda biasgen_pcol4
-xptat2 vn vp vx vdda biasgen_pcol4
-xptat3 vn vp vx vdda biasgen_pcol4
-xptat4 vn vp vx vdda biasgen_pcol4
-xptat5 vn vp vx vdda biasgen_pcol4
-xptat6 vn vp vx vdda biasgen_pcol4
-xptat7 vn vp vx vdda biasgen_pcol4
+* weak-inversion pair, 1 : 12, sets vdda - vx to UT ln 12
+* Single 0.3 x 8 um devices rather than cell pull-ups: their offset is a few mV
+* against the 60 mV that sets the current, so the reference spreads by about
+* 0.25 in ln I at ss instead of 1.8.
+xptat vp vp vdda vdda sg13_lv_pmos w=0.3u l=8u
+xptat0 vn vp vx vdda sg13_lv_pmos w=0.3u l=8u
+xptat1 vn vp vx vdda sg13_lv_pmos w=0.3u l=8u
+xptat2 vn vp vx vdda sg13_lv_pmos w=0.3u l=8u
+xptat3 vn vp vx vdda sg13_lv_pmos w=0.3u l=8u
+xptat4 vn vp vx vdda sg13_lv_pmos w=0.3u l=8u
+xptat5 vn vp vx vdda sg13_lv_pmos w=0.3u l=8u
+xptat6 vn vp vx vdda sg13_lv_pmos w=0.3u l=8u
+xptat7 vn vp vx vdda sg13_lv_pmos w=0.3u l=8u
+xptat8 vn vp vx vdda sg13_lv_pmos w=0.3u l=8u
+xptat9 vn vp vx vdda sg13_lv_pmos w=0.3u l=8u
+xptat10 vn vp vx vdda sg13_lv_pmos w=0.3u l=8u
+xptat11 vn vp vx vdda sg13_lv_pmos w=0.3u l=8u
 
 * NMOS mirror, one column a reference branch
-xmirror vn vn vss vss biasgen_ncol4
-xmirrorg vg vn vss vss biasgen_ncol4
-xmirrorp vp vn vss vss biasgen_ncol4
+xmirror vn vn vss vss biasgen_nmir
+xmirrorg vg vn vss vss biasgen_nmir
+xmirrorp vp vn vss vss biasgen_nmir
 
 * start-up
 * The reference also has a dead state with vg near vdda, which a ramp from 0 V
 * reaches at ss. While start is low the injector drives vn, and so every
-* mirror, hard. Release comes from a copy of the stack device on vg, which
+* mirror. Release comes from a copy of the stack device on vg, which
 * only conducts once the mirrors have pulled the large vg node down. Its
 * 7 to 14 nA is 200 times the leak at ff, 70 C. The leak has its gate on its
 * source, so it tracks the copy's own off-current at every corner.
@@ -100,24 +127,27 @@ xmirrorp vp vn vss vss biasgen_ncol4
 * reference took milliseconds to come up.
 xstartcopy start vg vdda vdda sg13_lv_pmos w=0.15u l=10u
 xstartleak vss start start vdda sg13_lv_pmos w=0.15u l=0.5u
-xinject vn start vdda vdda biasgen_pcol4
+* The injector is one long device. With a column of cell pull-ups it pulled vg
+* down so fast that the inner nodes of the self-cascode went below ground in a
+* transient at reltol 1e-3, which then stopped with a time step too small.
+xinject vn start vdda vdda sg13_lv_pmos w=0.15u l=10u
 xstartcap start vss cap_cmim w=4.5u l=4.5u
 
 * PFET replica stack and P1
 xpstack0 vdda pa vdda biasgen_pdiode
 xpstack1 pa a1 vdda biasgen_pdiode
 xp1 g1 g1 a1 vdda biasgen_p4x4
-xsink1a g1 vn vss vss biasgen_ncol4
-xsink1b g1 vn vss vss biasgen_ncol4
-xsink1c g1 vn vss vss biasgen_ncol4
+xsink1a g1 vn vss vss biasgen_nmir
+xsink1b g1 vn vss vss biasgen_nmir
+xsink1c g1 vn vss vss biasgen_nmir
 
 * NFET replica stack and P2
 xnstack0 vdda na vss biasgen_ndiode
 xnstack1 na a2 vss biasgen_ndiode
 xp2 g2 g2 a2 vdda biasgen_p4x4
-xsink2a g2 vn vss vss biasgen_ncol4
-xsink2b g2 vn vss vss biasgen_ncol4
-xsink2c g2 vn vss vss biasgen_ncol4
+xsink2a g2 vn vss vss biasgen_nmir
+xsink2b g2 vn vss vss biasgen_nmir
+xsink2c g2 vn vss vss biasgen_nmir
 
 * clamps, eight copies of P1 and of P2
 xclamp1a vss g1 sramvss vdda biasgen_p4x4
@@ -138,12 +168,18 @@ xclamp2g vss g2 sramvss vdda biasgen_p4x4
 xclamp2h vss g2 sramvss vdda biasgen_p4x4
 
 * settle timer
-* A copy of the reference current charges the capacitor from the release, so
-* the delay tracks the clamp gates' C dV / I_b. One column rather than four
-* in series lets the timer reach the rail, which keeps the inverter's
-* pull-up off in sleep. With four, the timer still sat 0.19 V below vdda
-* 0.3 ms after tripping at ff, 70 C, and the inverter drew 7.6 nA.
-xtimersrc timer vp vdda vdda biasgen_pcol4
+* A quarter of the reference charges the capacitor from the release, so the
+* delay tracks the clamp gates' C dV / I_b. The large gates on vp and vn settle
+* the clamp gates in about 150 us at tt and sf. A single pair device tripped
+* during the start-up kick, 36 to 60 us after the ramp.
+* Note that the timer then takes about 1 ms to reach the rail at ff, and the
+* inverter below draws up to a few microamperes from vdd until it is near.
+* A keeper on the timer and a current-limited inverter each made the operating
+* point fail, so this tail stays, once after power-up.
+xtimersrc0 timer0 vp vdda vdda sg13_lv_pmos w=0.3u l=8u
+xtimersrc1 timer1 vp timer0 vdda sg13_lv_pmos w=0.3u l=8u
+xtimersrc2 timer2 vp timer1 vdda sg13_lv_pmos w=0.3u l=8u
+xtimersrc3 timer vp timer2 vdda sg13_lv_pmos w=0.3u l=8u
 xtimercap timer vss cap_cmim w=12u l=12u
 xtimerrst timer startb vss vss biasgen_ncol4
 xstinvp startb start vdd vdd sg13_lv_pmos w=0.15u l=0.5u

@@ -105,9 +105,11 @@ class Reference(Folder):
     def test_dead_reference(self):
         write_op(self.folder, live_sweep(last_ref=0.01e-9))
         self.assertFails(run_script(self.folder))
+        write_op(self.folder, live_sweep(last_ref=0.08e-9))
+        self.assertFails(run_script(self.folder))
 
     def test_reference_just_inside(self):
-        write_op(self.folder, live_sweep(last_ref=0.025e-9))
+        write_op(self.folder, live_sweep(last_ref=0.12e-9))
         self.assertEqual(run_script(self.folder).returncode, 0)
         write_op(self.folder, live_sweep(last_ref=2.8e-9))
         self.assertEqual(run_script(self.folder).returncode, 0)

@@ -41,9 +41,13 @@ def write_case(folder, sramvss=0.400, sramvss_op=0.385, g1_at=50e-6, g2_at=30e-6
     ramp = os.path.join(folder, "startup_ramp.txt")
     write_table(ramp, ["time", "v(vdd)", "v(sramvss)", "v(xbias.g1)", "v(xbias.g2)", "v(xbias.start)",
                        "v(bias_ok)", "v(settled)", "ref"], columns)
+    # The operating point is a temperature sweep from 80 C, and only its last
+    # row belongs to the corner.
     op = os.path.join(folder, "startup_op.txt")
-    write_table(op, ["vdd", "v(sramvss)", "v(xbias.g1)", "v(xbias.g2)", "v(xbias.start)", "ref_op", "leak_op",
-                     "release_op"], [[SUPPLY], [sramvss_op], [0.18], [0.15], [SUPPLY], [ref_op], [leak], [release]])
+    write_table(op, ["temp-sweep", "v(sramvss)", "v(xbias.g1)", "v(xbias.g2)", "v(xbias.start)", "ref_op",
+                     "leak_op", "release_op"],
+                [[80.0, 25.0], [0.7, sramvss_op], [0.3, 0.18], [0.3, 0.15], [SUPPLY, SUPPLY], [2e-9, ref_op],
+                 [1e-9, leak], [2e-9, release]])
     return op, ramp
 
 
@@ -98,6 +102,12 @@ class Figures(unittest.TestCase):
         values = self.figures(g1_at=150e-6, ready_at=100e-6)
         self.assertNotIn("error_mv", values)
         self.assertAlmostEqual(values["bias_ok_us"], 90.0, delta=STEP * 1e6)
+
+    def test_bias_ok_within_twice_the_settling_voids_the_error(self):
+        values = self.figures(g1_at=70e-6, ready_at=125e-6)
+        self.assertNotIn("error_mv", values)
+        self.assertAlmostEqual(values["bias_ok_us"], 115.0, delta=STEP * 1e6)
+        self.assertIn("error_mv", self.figures(g1_at=70e-6, ready_at=135e-6))
 
     def test_dead_operating_point_voids_the_error(self):
         self.assertNotIn("error_mv", self.figures(ref_op=2e-12))

@@ -52,7 +52,7 @@ For example, with `ready` high the host can write word 3 at one edge and read wo
 
 At the `idle_cycles`-th rising edge in a row without a request the controller goes to sleep, provided that `bias_ok` has been seen high. On the following falling edge `ready` falls and `sleep` rises. The macro then opens its footer, gates its internal clock so that the periphery is static, and holds every wordline low with the bitlines precharged to vdd. SramVSS rises on the array's leakage until the clamps hold it. The clock may keep running, since the controller needs its edges to see a request. An `idle_cycles` of 0 keeps the macro awake.
 
-The settled SramVSS with nominal models, from the sweep below, is 0.417 V at tt, 0.303 V at ss, 0.779 V at ff, 0.284 V at sf and 0.398 V at fs. Under mismatch it spreads by 47 to 70 mV at one sigma (Retention window note, section "Where the generator puts each corner").
+The settled SramVSS with nominal models, from the start-up bench's operating point, is 0.403 V at tt, 0.306 V at ss, 0.780 V at ff, 0.283 V at sf and 0.382 V at fs. Under mismatch it spreads by 0.6 to 18 mV at one sigma (Retention window note, section "Where the generator puts each corner").
 
 ### Wake and ready
 
@@ -67,13 +67,17 @@ A request while asleep starts the wake at that edge. On the following falling ed
 
 ### Power-up and bias_ok
 
-`bias_ok` stays low after power-up until the generator's timer has charged. The timer is fed by a copy of the reference current, so its delay tracks how long the clamp gates take to settle. While the synchronised `bias_ok` is low the controller stays awake, and accesses can proceed as usual. The start-up bench, run at three corners with nominal models, gives these times from the end of a 10 us supply ramp:
+`bias_ok` stays low after power-up until the generator's timer has charged. The timer is fed by a quarter of the reference current, so its delay tracks how long the clamp gates take to settle, and it is sized to give at least twice that time at every corner. While the synchronised `bias_ok` is low the controller stays awake, and accesses can proceed as usual. The start-up bench, run at the five corners with nominal models, gives these times from the end of a 10 us supply ramp:
 
 | Corner | Clamp gates settled | bias_ok high |
 |---|---|---|
-| tt, 1.2 V, 25 C | 20 us | 221 us |
-| ss, 1.08 V, 0 C | 15 us | 358 us |
-| ff, 1.32 V, 70 C | 52 us | 109 us |
+| tt, 1.2 V, 25 C | 140 us | 569 us |
+| ss, 1.08 V, 0 C | 12 us | 844 us |
+| ff, 1.32 V, 70 C | 116 us | 314 us |
+| sf, 1.08 V, 0 C | 149 us | 614 us |
+| fs, 1.08 V, 70 C | 142 us | 465 us |
+
+Note that the timer keeps charging after it trips and reaches the rail about 1 ms later at ff. Until then the timer's inverter draws up to a few microamperes from vdd, once after power-up. A sleep that starts in that time shows it in its current.
 
 `rst_n` clears the controller's state and counters at once, and `ready` rises on the first falling edge after its release.
 
@@ -169,6 +173,6 @@ Everything here comes from the schematic. The array is not drawn yet, so no figu
 | retention window | one bit cell, leakage nominal and hold margin with 30 mismatch samples | `make sweeps` (python3 sweeps/window.py) | about 8 minutes |
 | write margin | one bit cell, bitline write margin with nominal models and 30 mismatch samples, and the column's write driver on one cell | `make sweeps` (python3 sweeps/write_margin.py) | about 47 s |
 
-The results are in doc/sleep_choice.csv (leakage by path for both schemes at every corner and retention voltage) and doc/headroom.csv (the drops of both branches at the rail and where they fit). The start-up times above come from the start-up bench (`signoff sim signoff/wellsleep.toml startup --corner NAME`) at tt, ss and ff only.
+The results are in doc/sleep_choice.csv (leakage by path for both schemes at every corner and retention voltage) and doc/headroom.csv (the drops of both branches at the rail and where they fit). The start-up times and the settled SramVSS above come from the start-up bench (`signoff sim signoff/wellsleep.toml startup --corner NAME`) at all five corners.
 
 Not simulated: P-sleep's own header and clamps, P-sleep with the n-well on the rail, the headroom under mismatch (the hold bench samples the generator at every corner), and the cell with q low, which is the mirror image of q high in a symmetric cell.

@@ -47,15 +47,15 @@ Note that the off pull-up barely moves with retention. At ff it carries 66 pA at
 
 The hold row runs benches/hold.sp at every corner with 30 mismatch samples, and the bias generator's devices are sampled with the rest. The deck puts the sleeping generator on a stand-in for the array (below), holds every wordline low and every bitline at vdd through kit buffers, and finds the settled SramVSS as a DC operating point. Each load cell's storage nodes are tied by 0 V sources to vdda and to SramVSS, as the start-up bench does for the whole array. A held cell sits within microvolts of those rails, so every leakage path still ends in SramVSS, and the load has a single DC state. The operating point is solved at 80 C and carried to the corner's temperature by a DC sweep in 16 steps, because it failed when solved directly at 0 and 25 C (see the failure record). The cell under test sits beside the load on its own supply, with its vssm held at the settled SramVSS, and its butterfly (wordline low, bitlines at vdd) is measured as in the read bench. The generator is turned off for the butterfly, so each sweep starts from a trivial operating point.
 
-benches/hold.py prints `snm_mv` only when the log shows no fallback to ngspice's transient operating point and the reference (the diode of the weak-inversion pair) carries 0.02 to 3 nA at the corner's temperature. The dead state, and the second state that leakage can hold at ss, carry under 0.015 nA. The deck prints `sramvss_v`, `a1_v`, `a2_v`, the clamp gates `g1_v` and `g2_v`, `array_na` (the current that the load sinks into SramVSS) and `ref_na`.
+benches/hold.py prints `snm_mv` only when the log shows no fallback to ngspice's transient operating point and the reference (the diode of the weak-inversion pair) carries 0.1 to 3 nA at the corner's temperature. The live reference carried 0.26 to 1.22 nA over the 150 samples of the five corners, and its dead state carries a few pA. The deck prints `sramvss_v`, `a1_v`, `a2_v`, the clamp gates `g1_v` and `g2_v`, `array_na` (the current that the load sinks into SramVSS) and `ref_na`.
 
-A sample costs about 13 s of CPU at every corner.
+A sample costs 12 to 14 s of CPU.
 
 ## The array stand-in
 
 The whole array on the generator costs about ten times more per Newton iteration, and its operating point at ss was still in gmin stepping after 7 minutes. So the generator is loaded with 16 load cells, each with the devices of 16 bit cells as 16 fingers, which keep the cell's W and L per finger. Eight load cells hold q high and eight q low.
 
-We checked the stand-in once against the full array with nominal models, outside CI. The transient runs the whole array and the generator from a supply ramp (10 us), with the footer opened at 20 us, for 4 ms at tt and 0.5 ms at ff.
+We checked the stand-in once against the full array with nominal models, outside CI, with the earlier generator. The transient runs the whole array and the generator from a supply ramp (10 us), with the footer opened at 20 us, for 4 ms at tt and 0.5 ms at ff.
 
 | Corner | Full array, transient end | Full array, operating point | Stand-in, operating point | Difference |
 |---|---|---|---|---|
@@ -66,28 +66,16 @@ The stand-in draws slightly less than the array at tt (0.597 against 0.620 nA), 
 
 ## Where the generator puts each corner
 
-From `signoff sim signoff/wellsleep.toml hold --corner NAME` with the bias generator of the sleep bench's landing (single-column timer), 30 samples a corner. Means and sigmas are over the samples that found an operating point.
+From `signoff sim signoff/wellsleep.toml hold --corner NAME` with 30 mismatch samples a corner. Every sample found its operating point on the live reference.
 
-| Corner | Samples | SramVSS mean, sigma (V) | SramVSS range (V) | Retention (V) | A1, A2 (V) | Hold SNM mean, sigma (mV) | Mean - 3 sigma (mV) |
-|---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 25 C | 24 | 0.428, 0.070 | 0.324 to 0.572 | 0.772 | 0.557, 0.518 | 327.4, 32.7 | 229.4 |
-| ss, 1.08 V, 0 C | 24 | 0.316, 0.048 | 0.302 to 0.551 | 0.764 | 0.401, 0.380 | 338.9, 6.4 | 319.7 |
-| ff, 1.32 V, 70 C | 30 | 0.779, 0.058 | 0.655 to 0.871 | 0.541 | 0.895, 0.784 | 200.9, 30.2 | 110.4 |
-| sf, 1.08 V, 0 C | 29 | 0.310, 0.056 | 0.265 to 0.488 | 0.770 | 0.504, 0.359 | 312.2, 31.3 | 218.2 |
-| fs, 1.08 V, 70 C | 30 | 0.415, 0.047 | 0.345 to 0.502 | 0.665 | 0.454, 0.558 | 272.5, 21.5 | 208.1 |
+| Corner | SramVSS mean, sigma (V) | SramVSS range (V) | Retention (V) | A1, A2 (V) | Hold SNM mean, sigma (mV) | Mean - 3 sigma (mV) |
+|---|---|---|---|---|---|---|
+| tt, 1.2 V, 25 C | 0.395, 0.018 | 0.354 to 0.423 | 0.805 | 0.525, 0.493 | 343.1, 9.3 | 315.2 |
+| ss, 1.08 V, 0 C | 0.303, 0.001 | 0.302 to 0.304 | 0.777 | 0.387, 0.372 | 339.7, 5.5 | 323.2 |
+| ff, 1.32 V, 70 C | 0.772, 0.018 | 0.724 to 0.799 | 0.548 | 0.886, 0.779 | 203.5, 11.2 | 169.9 |
+| sf, 1.08 V, 0 C | 0.281, 0.004 | 0.272 to 0.287 | 0.799 | 0.457, 0.339 | 326.2, 7.5 | 303.8 |
+| fs, 1.08 V, 70 C | 0.382, 0.011 | 0.360 to 0.399 | 0.698 | 0.423, 0.534 | 285.7, 7.5 | 263.3 |
 
-The NFET stack (A2) is the lower one at tt, ss, ff and sf, and the PFET stack (A1) at fs, as the replica scheme intends. At ss the clamp gates bottom out (g1 and g2 near 10 mV) and SramVSS settles at the clamps' own source-gate voltage at the array's 63 pA. One ss sample settled at 0.551 V with A1 at 0.637 V, far from the rest, which suggests a second solution of the reference. Every corner lands well inside the window: the retention voltages of 0.54 to 0.77 V sit above every hold edge and, at ff, below both leakage edges.
+The NFET stack (A2) is the lower one at tt, ss, ff and sf, and the PFET stack (A1) at fs, as the replica scheme intends. At ss the clamp gates bottom out (g1 and g2 under 4 mV) and SramVSS settles at the clamps' own source-gate voltage at the array's 66 pA, so it hardly moves with mismatch. Every corner lands well inside the window. The retention voltages of 0.55 to 0.81 V sit above every hold edge and, at ff, below both leakage edges. ff keeps the least hold margin, 170 mV against the 50 mV limit.
 
-The spread of SramVSS is the weak point. Its sigma is 47 to 71 mV at tt, ff, sf and fs, twice the architecture's 35 mV budget, and it follows A1 and A2 (sigma up to 65 and 54 mV at tt, 82 mV for A1 at sf). With the measured spread in place of the budget, the sweep moves the hold edge to 0.449 V at tt, 0.293 V at ss, 0.436 V at ff, 0.480 V at sf and 0.334 V at fs, and it predicts the bench's mean and mean - 3 sigma within 5 mV at every corner (at ff, 199.2 and 107.6 mV against 200.9 and 110.4 mV). ff keeps the least margin, so its retention must not drop below about 0.44 V (SramVSS 0.88 V) while the spread stays this large.
-
-With the tied load and the temperature sweep, every sample of the committed generator finds an operating point at tt (mean - 3 sigma 225.5 mV over 30 samples), but its reference has no single live state under mismatch. At ss 4 of 30 samples settle on a reference outside 0.02 to 3 nA, among them one at 0.5 pA with SramVSS at 0.551 V, and one more fails the butterfly's operating point. A generator with a 0.3 x 8 um pair at 1 : 12 and mirrors of thirteen 1 um devices was run in scratch at all five corners and converged in 30 of 30 samples at each:
-
-| Corner | SramVSS mean, sigma (V) | Reference (nA) | Hold SNM mean, sigma (mV) | Mean - 3 sigma (mV) |
-|---|---|---|---|---|
-| tt, 1.2 V, 25 C | 0.401, 0.019 | 0.34 to 1.04 | 340.7, 9.5 | 312.1 |
-| ss, 1.08 V, 0 C | 0.303, 0.001 | 0.26 to 1.03 | 339.7, 5.5 | 323.2 |
-| ff, 1.32 V, 70 C | 0.768, 0.018 | 0.54 to 1.26 | 205.6, 11.1 | 172.2 |
-| sf, 1.08 V, 0 C | 0.281, 0.004 | 0.28 to 1.07 | 326.2, 7.5 | 303.8 |
-| fs, 1.08 V, 70 C | 0.381, 0.011 | 0.40 to 1.06 | 285.8, 7.5 | 263.4 |
-
-Its SramVSS spread is within the 35 mV budget at every corner. It has not replaced the committed generator yet, because the start-up bench showed bias_ok rising before the clamp gates settle at tt and sf, and a dead operating point at sf.
+The spread of SramVSS is 0.6 to 18 mV at one sigma, inside the architecture's 35 mV budget at every corner, so the hold_min_generator edge of the window is a safe bound. The small spread comes from the reference, whose pair of 0.3 x 8 um devices at 1 : 12 and NMOS mirrors of thirteen 1 um devices in series keep their offsets small against the 60 mV that sets its current. The earlier generator, with a 1 : 8 pair of cell pull-ups and four-device mirrors, spread SramVSS by 47 to 71 mV and lost samples at ss and sf to a reference with no live state (see the failure record).
