@@ -76,3 +76,15 @@ The hold bench lost 6 of 30 samples at tt and ss to a failed operating point. Wi
 
 ## Hold operating point failed when cold
 Even with a reference that converges alone at ss, the whole hold deck failed dynamic gmin, true gmin and source stepping at 0 C and 25 C, while the same samples converged at 50 and 70 C. Fixing start, SramVSS, the clamp gates or A1 and A2 with sources did not help, nor did KLU, gmin or abstol of 1e-12, reltol 1e-3, rshunt or more iterations. Removing either replica branch with its clamps let it converge. The bench now solves the operating point at 80 C and carries it to the corner's temperature with a DC sweep in 16 steps, which converged in every sample at all five corners and costs about 13 s of CPU a sample with the butterfly.
+
+## Power-up timer tripped during the start-up kick
+With the 0.3 x 8 um pair and the thirteen-device mirrors, the clamp gates settled 148 us after the ramp at tt and 153 us at sf, but bias_ok rose after 60 and 36 us. The timer, one pair device on a 12 x 12 um capacitor, had not waited for the reference's steady current. It charged while the injector pulled vp down hard during the start-up kick. The timer is now four pair devices in series on the same capacitor, a quarter of the reference, and bias_ok comes 2.7 times the clamp gates' settling time after the ramp at ff (314 against 116 us) and 3.3 to 73 times at the other corners. Two devices in series on 15 x 15 um gave only 2.06 times at ff, and four on 20 x 20 um took 2 ms at tt.
+
+## Timer tail in the sleep current
+The sleep bench ended its dwell once SramVSS had stopped moving, 113 us after bias_ok rose at ff. The timer was then still on its slow rise from the trip point, and the generator drew 6.1 uA from vdd through the timer's inverter, so the bench read 6156 nA. The dwell now also waits for bias_ok and for the timer to come within 20 mV of vdd, which took 1.8 ms at ff, and the sleep current is 31.2 nA. A keeper on the timer (a 0.15 x 10 um PMOS gated by timerb) and a timer inverter with its pull-down limited by a mirror copy of the reference would each have ended the tail. Both sent the start-up bench's operating point at 80 C into the transient fallback at tt and ff, so neither was kept.
+
+## Start-up operating point of the new reference
+Solved directly at sf, 1.08 V, 0 C, the start-up bench's operating point with the new reference landed on the dead state (9e-6 nA). It is now solved at 80 C and carried to the corner's temperature in 16 steps, as in the hold bench, and it found the live reference (0.46 to 0.75 nA) at all five corners. That solution is fragile. With the timer as two devices in series, the operating point sat in gmin stepping for over 6 minutes at sf and 5 minutes at ff, against one to four minutes with four.
+
+## Inner nodes of the self-cascode below ground in the function bench
+With the larger reference, the function bench at tt stopped 225 ns into the run with a time step too small, reported at the harness node trail. At the last time points the inner nodes of the self-cascode stack swung outside the rails (s0 at -1.39 V, and s4 at -0.42 V in a second try), while vg fell by 0.27 V in one 10 ns step. The deck's reltol of 1e-3 let that through, and the same deck ran its first microsecond at reltol 1e-4. The injector was a column of four cell pull-ups, which drove vn, and through the mirrors vg, very hard. As one 0.15 x 10 um device it still starts the reference at all five corners, and the function bench ran through. A 0.15 x 2 um injector stopped at 239 ns.
