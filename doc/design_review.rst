@@ -301,9 +301,10 @@ from ``signoff sim`` runs of that bench on the schematic.
      - SramVSS spread under mismatch is above the replica budget
      - hold bench, 30 samples: sigma of SramVSS 47 to 71 mV against 35 mV
      - risks hold_snm at ff
-     - none yet: mean minus three sigma still holds wherever measured
-       (110.4 mV at ff)
-     - hold_snm at five corners
+     - the reference's pair and mirrors were too small for their offsets
+       (case 12); with the larger reference the sigma of SramVSS is 0.6 to
+       18 mV at every corner
+     - hold_snm at five corners, 30 samples each
    * - 11
      - Macro benches stopped in the supply ramp, and the function bench
        cost 25 to 31 minutes a corner
@@ -316,3 +317,39 @@ from ``signoff sim`` runs of that bench on the schematic.
        keep reltol 1e-4, since 1e-3 moved the access time by 0.12 ns
      - function at five corners, read at ss with 10 samples, power at tt,
        wake at ss
+   * - 12
+     - The reference had no single live state under mismatch
+     - hold bench at ss: 5 of 30 samples without a figure, one settled at a
+       reference of 0.5 pA with SramVSS at 0.551 V; a loop-break sweep found
+       2 of 30 samples with no live crossing at all
+     - blocks hold_snm at ss and sf
+     - a 0.3 x 8 um pair at 1 : 12 and mirrors of thirteen series devices;
+       the hold and start-up benches refuse a reference outside 0.1 to 3 nA
+     - hold_snm, 30 of 30 samples at every corner (mean - 3 sigma 169.9 mV
+       at ff, the least)
+   * - 13
+     - Operating point of the sleeping generator failed when cold
+     - hold deck at 0 and 25 C: gmin and source stepping failed, while the
+       same samples converged at 50 and 70 C; the start-up bench's own
+       operating point fell on the dead state at sf
+     - blocks hold_snm and bias_startup
+     - the hold and start-up benches solve the operating point at 80 C and
+       carry it to the corner by a DC temperature sweep; the cause inside
+       the circuit was not isolated
+     - hold and startup at five corners, no transient fallback in any log
+   * - 14
+     - Power-up timer tripped during the start-up kick
+     - larger reference: bias_ok at 60 us, clamp gates settled at 148 us
+       (tt)
+     - risks every sleep row after power-up
+     - timer fed by a quarter of the reference through four series pair
+       devices; startup.py refuses a bias_ok earlier than twice the clamp
+       settling (ratio 2.7 at ff, the least)
+     - startup at five corners
+   * - 15
+     - Strong start-up injector stopped the function bench
+     - tt, reltol 1e-3: the self-cascode's inner nodes went to -1.39 V and
+       the run stopped at 225 ns
+     - blocks function_typical
+     - one 0.15 x 10 um injector
+     - function at five corners
