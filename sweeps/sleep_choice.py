@@ -33,7 +33,11 @@ RETENTION_STEP = 0.04
 # The supply is swept past the rail only to find what each branch would need.
 HIGHEST_SUPPLY = 1.80
 SUPPLY_STEP = 0.02
-RELEASE_STEPS = 11
+
+# Every supply point is solved at 80 C and carried to the corner's temperature,
+# because the whole deck fails gmin and source stepping when cold.
+START_TEMPERATURE = 80.0
+TEMPERATURE_STEPS = 16
 
 # A sink column is taken as saturated once it carries 90% of the reference
 # column's current, which it copies.
@@ -44,13 +48,14 @@ OFF_PULLUP = "@n.xcell.xpu1.nsg13_lv_pmos[ids]"
 OFF_PULLDOWN = "@n.xcell.xpd0.nsg13_lv_nmos[ids]"
 LEAKAGE_FIELDS = ["retention", "q", "qb", "pullup", "pulldown", "bl", "blb", "ground", "supply"]
 
-# Top device of one sink column in each branch and of the reference column.
+# Top device of one sink column in each branch and of the reference column
+# (xmirror), whose gate the sinks share.
 NFET_SINK = "@n.xbias.xsink2a.xn0.nsg13_lv_nmos[ids]"
 PFET_SINK = "@n.xbias.xsink1a.xn0.nsg13_lv_nmos[ids]"
 REFERENCE = "@n.xbias.xmirror.xn0.nsg13_lv_nmos[ids]"
 HEADROOM_VECTORS = ["v(vdd)", "v(xbias.na)", "v(xbias.a2)", "v(xbias.g2)", "v(xbias.pa)",
                     "v(xbias.a1)", "v(xbias.g1)", "v(sramvss)", NFET_SINK, PFET_SINK, REFERENCE]
-HEADROOM_FIELDS = ["release", "supply", "na", "a2", "g2", "pa", "a1", "g1", "sramvss",
+HEADROOM_FIELDS = ["temperature", "supply", "na", "a2", "g2", "pa", "a1", "g1", "sramvss",
                    "nfet_sink", "pfet_sink", "reference"]
 
 # the drops of each branch, from vdda to the sink's drain
@@ -187,6 +192,7 @@ def standard_cells():
 def headroom_deck(corner):
     vdd = corner["vdd"]
     cells = standard_cells()
+    temperature_step = (corner["temp"] - START_TEMPERATURE) / TEMPERATURE_STEPS
     lines = model_header(f"wellsleep bias generator headroom, {corner['name']}", corner, True)
     lines += [
         f".include {cells}",
@@ -194,9 +200,6 @@ def headroom_deck(corner):
         "",
         f"vdd vdd 0 {vdd}",
         "vdda vdda vdd 0",
-        "",
-        "* gmin steps of 2, as in the hold bench",
-        ".option gminfactor=2",
         "",
         "* sleep asserted, wordlines low, bitlines at vdd",
         "xbsleep sleep vdd vdd 0 sg13g2_buf_2",
@@ -218,20 +221,27 @@ def headroom_deck(corner):
     lines += [f"xload{k} bl bl wl vdda sramvss 0 holdload" for k in range(16)]
     lines += [
         "",
-        "* Checkerboard. Each high node takes 10 uA while the operating point is",
-        "* found, and the inner sweep releases it, because a nodeset alone leaves",
-        "* the load cells metastable.",
-        "vwrite write 0 0",
+        "* Checkerboard with each storage node tied to the rail it holds, so the",
+        "* load has one DC state. Left bistable, the load cells came out",
+        "* metastable or made the operating point fail.",
     ]
-    lines += [f"gwrite{k} 0 xload{k}.{'q' if k % 2 == 0 else 'qb'} write 0 10u" for k in range(16)]
-    release_step = 1.0 / (RELEASE_STEPS - 1)
+    for k in range(16):
+        high, low = ("q", "qb") if k % 2 == 0 else ("qb", "q")
+        lines += [f"vhigh{k} xload{k}.{high} vdda 0",
+                  f"vlow{k} xload{k}.{low} sramvss 0"]
     lines += [
+        "",
+        "* live reference",
+        f".nodeset v(sramvss)=0.4 v(xbias.vn)=0.3 v(xbias.vp)={vdd - 0.33:.3f} "
+        f"v(xbias.vg)={vdd - 0.5:.3f}",
+        f".nodeset v(xbias.vx)={vdd - 0.06:.3f} v(xbias.start)={vdd} v(xbias.timer)={vdd}",
         "",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(HEADROOM_VECTORS),
-        f"dc vwrite 1 0 -{release_step:.4f} vdd {vdd:.3f} {HIGHEST_SUPPLY:.3f} {SUPPLY_STEP:.3f}",
+        f"dc temp {START_TEMPERATURE:g} {corner['temp']:g} {temperature_step:g} "
+        f"vdd {vdd:.3f} {HIGHEST_SUPPLY:.3f} {SUPPLY_STEP:.3f}",
         "wrdata headroom.txt " + " ".join(HEADROOM_VECTORS),
         ".endc",
         ".end",
@@ -239,8 +249,12 @@ def headroom_deck(corner):
     return "\n".join(lines) + "\n"
 
 
-def read_headroom(folder, vdd):
-    """Settled points of the supply sweep, one dict per supply, write current released."""
+def read_headroom(folder, vdd, temperature):
+    """Points of the supply sweep at the corner's temperature, one dict per supply.
+
+    Each supply point is the last of its temperature sweep, which must run from
+    START_TEMPERATURE down or up to the corner's temperature.
+    """
     path = os.path.join(folder, "headroom.txt")
     if not os.path.exists(path):
         raise RunError(f"{path}: missing")
@@ -254,15 +268,23 @@ def read_headroom(folder, vdd):
         raise RunError(f"{path}: not a number")
     if any(len(row) != len(HEADROOM_FIELDS) for row in data):
         raise RunError(f"{path}: short row")
-    if not data or len(data) % RELEASE_STEPS:
-        raise RunError(f"{path}: {len(data)} rows are not whole release sweeps")
+    sweep = TEMPERATURE_STEPS + 1
+    if not data or len(data) % sweep:
+        raise RunError(f"{path}: {len(data)} rows are not whole temperature sweeps")
     points = []
-    for end in range(RELEASE_STEPS - 1, len(data), RELEASE_STEPS):
-        values = dict(zip(HEADROOM_FIELDS, data[end]))
-        if abs(values["release"]) > 1e-6:
-            raise RunError(f"{path}: write current not released at row {end + 2}")
+    for first in range(0, len(data), sweep):
+        rows = [dict(zip(HEADROOM_FIELDS, row)) for row in data[first:first + sweep]]
+        if abs(rows[0]["temperature"] - START_TEMPERATURE) > 1e-6:
+            raise RunError(f"{path}: temperature sweep at row {first + 2} "
+                           f"does not start at {START_TEMPERATURE:g} C")
+        if abs(rows[-1]["temperature"] - temperature) > 1e-6:
+            raise RunError(f"{path}: row {first + sweep + 1} is at "
+                           f"{rows[-1]['temperature']:g} C, not {temperature:g} C")
+        if any(abs(row["supply"] - rows[0]["supply"]) > 1e-9 for row in rows):
+            raise RunError(f"{path}: supply moves within the temperature sweep at row {first + 2}")
+        values = rows[-1]
         if not all(math.isfinite(value) for value in values.values()):
-            raise RunError(f"{path}: not finite at row {end + 2}")
+            raise RunError(f"{path}: not finite at row {first + sweep + 1}")
         points.append(values)
     supplies = [point["supply"] for point in points]
     if abs(supplies[0] - vdd) > 1e-6 or any(b <= a for a, b in zip(supplies, supplies[1:])):
@@ -374,7 +396,8 @@ def main():
                                        headroom_deck(corner))
         for corner in corners}
     run_all(list(headroom_folders.values()))
-    points = {corner["name"]: read_headroom(headroom_folders[corner["name"]], corner["vdd"])
+    points = {corner["name"]: read_headroom(headroom_folders[corner["name"]], corner["vdd"],
+                                           corner["temp"])
               for corner in corners}
     generator = {corner["name"]: round(corner["vdd"] - points[corner["name"]][0]["sramvss"], 3)
                  for corner in corners}

@@ -105,14 +105,16 @@ class Advantage(unittest.TestCase):
 class Headroom(CaseFolder):
     target = "headroom.txt"
 
-    def points(self, vdd=1.08):
-        return sleep_choice.read_headroom(self.folder, vdd)
+    def points(self, vdd=1.08, temperature=0):
+        return sleep_choice.read_headroom(self.folder, vdd, temperature)
 
     def test_settled_points(self):
+        # only the last row of each temperature sweep is kept
         self.use("headroom.txt")
         points = self.points()
         self.assertEqual([point["supply"] for point in points], [1.08, 1.28, 1.48])
-        self.assertAlmostEqual(points[0]["sramvss"], 0.30)
+        self.assertEqual([point["temperature"] for point in points], [0, 0, 0])
+        self.assertEqual([point["sramvss"] for point in points], [0.40, 0.36, 0.42])
 
     def test_drops_at_the_rail(self):
         self.use("headroom.txt")
@@ -147,11 +149,24 @@ class Headroom(CaseFolder):
         self.assertIsNone(sleep_choice.fitting_supply(self.points(), "nfet"))
 
     def test_bad_files(self):
-        for case in ("headroom_partial.txt", "headroom_unreleased.txt", "headroom_garbled.txt"):
+        for case in ("headroom_partial.txt", "headroom_garbled.txt", "headroom_stopped_warm.txt",
+                     "headroom_reversed.txt"):
             with self.subTest(case=case):
                 self.use(case)
                 with self.assertRaises(sleep_choice.RunError):
                     self.points()
+
+    def test_other_temperature(self):
+        # rows at 0 C serve a 0 C corner only, and a sweep run from the corner up
+        # to 80 C serves none
+        self.use("headroom.txt")
+        with self.assertRaises(sleep_choice.RunError):
+            self.points(temperature=25)
+        self.use("headroom_reversed.txt")
+        for temperature in (0, 80):
+            with self.subTest(temperature=temperature):
+                with self.assertRaises(sleep_choice.RunError):
+                    self.points(temperature=temperature)
 
     def test_other_supply(self):
         self.use("headroom.txt")

@@ -52,7 +52,7 @@ For example, with `ready` high the host can write word 3 at one edge and read wo
 
 At the `idle_cycles`-th rising edge in a row without a request the controller goes to sleep, provided that `bias_ok` has been seen high. On the following falling edge `ready` falls and `sleep` rises. The macro then opens its footer, gates its internal clock so that the periphery is static, and holds every wordline low with the bitlines precharged to vdd. SramVSS rises on the array's leakage until the clamps hold it. The clock may keep running, since the controller needs its edges to see a request. An `idle_cycles` of 0 keeps the macro awake.
 
-The settled SramVSS with nominal models, from the start-up bench's operating point, is 0.403 V at tt, 0.306 V at ss, 0.780 V at ff, 0.283 V at sf and 0.382 V at fs. Under mismatch it spreads by 0.6 to 18 mV at one sigma (Retention window note, section "Where the generator puts each corner").
+The settled SramVSS with nominal models, from the headroom sweep's operating point at the corner's supply, is 0.402 V at tt, 0.303 V at ss, 0.780 V at ff, 0.281 V at sf and 0.382 V at fs. Under mismatch it spreads by 0.6 to 18 mV at one sigma (Retention window note, section "Where the generator puts each corner").
 
 ### Wake and ready
 
@@ -89,16 +89,16 @@ The table gives one cell's leakage with q high, at the retention voltage that th
 
 | Corner | Retention (V) | Scheme | Off pull-up (pA) | Off pull-down (pA) | From the bitlines (pA) | Whole cell (pA) | 256 cells (nA) |
 |---|---|---|---|---|---|---|---|
-| ff, 1.32 V, 70 C | 0.541 | N-sleep | 66.9 | 12.1 | 3.0 | 84.8 | 21.7 |
+| ff, 1.32 V, 70 C | 0.540 | N-sleep | 66.9 | 12.1 | 3.0 | 84.8 | 21.7 |
 | | | P-sleep | 66.9 | 179 | 293 | 540 | 138 |
-| fs, 1.08 V, 70 C | 0.682 | N-sleep | 2.47 | 16.9 | 0.70 | 21.3 | 5.46 |
-| | | P-sleep | 2.47 | 79.2 | 87.9 | 171 | 43.7 |
-| tt, 1.2 V, 25 C | 0.783 | N-sleep | 0.708 | 0.642 | 0.362 | 2.99 | 0.764 |
-| | | P-sleep | 0.708 | 3.69 | 3.28 | 8.82 | 2.26 |
+| fs, 1.08 V, 70 C | 0.698 | N-sleep | 2.47 | 18.1 | 0.70 | 22.6 | 5.80 |
+| | | P-sleep | 2.47 | 80.2 | 87.9 | 172 | 44.0 |
+| tt, 1.2 V, 25 C | 0.798 | N-sleep | 0.708 | 0.688 | 0.362 | 3.13 | 0.802 |
+| | | P-sleep | 0.708 | 3.73 | 3.28 | 8.97 | 2.30 |
 | ss, 1.08 V, 0 C | 0.777 | N-sleep | 0.012 | 0.0049 | 0.048 | 0.365 | 0.093 |
 | | | P-sleep | 0.012 | 0.022 | 0.060 | 0.379 | 0.097 |
-| sf, 1.08 V, 0 C | 0.796 | N-sleep | 0.698 | 0.040 | 0.094 | 2.14 | 0.547 |
-| | | P-sleep | 0.698 | 0.153 | 0.184 | 2.31 | 0.593 |
+| sf, 1.08 V, 0 C | 0.799 | N-sleep | 0.698 | 0.040 | 0.094 | 2.16 | 0.553 |
+| | | P-sleep | 0.698 | 0.154 | 0.184 | 2.34 | 0.598 |
 
 At ff, where the sleep-current row is judged, P-sleep draws 6.4 times more than N-sleep. Its 138 nA for the array alone would break the 120 nA limit before the generator adds anything. The difference lies in the NFET paths. In N-sleep the raised SramVSS puts a negative gate-source voltage and a reverse body bias on the off pull-down and on both access devices, so the bitline current falls from 293 pA awake to 3 pA. In P-sleep the access device on the low side still sees 0 V on its gate and the full supply across it, so it leaks exactly as it does awake, and the off pull-down is cut only by the lower drain voltage.
 
@@ -112,19 +112,22 @@ N-sleep also suits the footer, which must carry a row's read current with SramVS
 
 Each replica branch of the generator runs from vdda through two diode-connected replica stacks, one diode-connected PFET (P1 or P2) that feeds its clamp's gate, and an NMOS sink that copies the reference current. For the NFET branch the drops are 2 VGS(MN) + VSG(P2) + VDS(sink), and they must fit under the supply with the sink still saturated. We call a sink saturated when it carries at least 90% of the current of the reference column that it copies.
 
-At ss, 1.08 V, 0 C two stacked thresholds do not fit under the rail. The NFET branch would need 1.51 V, made of 0.479 + 0.437 V across the two NFET diodes, 0.474 V across P2 and 0.117 V across the sink. At 1.08 V the sink is left with 2 mV and carries 7% of its share of the reference. The PFET branch does not fit either (it would need 1.41 V). At tt both branches fit, with 149 mV across the NFET branch's sink.
+At ss, 1.08 V, 0 C two stacked thresholds do not fit under the rail. The NFET branch would need 1.48 V, made of 0.484 + 0.441 V across the two NFET diodes, 0.484 V across P2 and 0.071 V across the sink. At 1.08 V the sink is left with 1 mV and carries 5% of its share of the reference. The PFET branch does not fit either (it would need 1.39 V). At tt both branches fit, with 129 mV across the NFET branch's sink.
 
 | Corner | Branch | Supply (V) | Upper diode (V) | Lower diode (V) | P1 or P2 (V) | Sink VDS (V) | Sink share | Needs (V) |
 |---|---|---|---|---|---|---|---|---|
-| ss, 1.08 V, 0 C | NFET | 1.080 | 0.371 | 0.335 | 0.372 | 0.002 | 0.07 | 1.507 |
-| ss, 1.08 V, 0 C | PFET | 1.080 | 0.320 | 0.372 | 0.384 | 0.004 | 0.12 | 1.409 |
-| sf, 1.08 V, 0 C | NFET | 1.080 | 0.388 | 0.349 | 0.326 | 0.017 | 0.42 | 1.285 |
-| tt, 1.2 V, 25 C | NFET | 1.200 | 0.362 | 0.326 | 0.363 | 0.149 | 0.95 | fits |
-| tt, 1.2 V, 25 C | PFET | 1.200 | 0.304 | 0.355 | 0.360 | 0.182 | 0.97 | fits |
+| ss, 1.08 V, 0 C | NFET | 1.080 | 0.372 | 0.335 | 0.372 | 0.001 | 0.05 | 1.480 |
+| ss, 1.08 V, 0 C | PFET | 1.080 | 0.320 | 0.373 | 0.385 | 0.002 | 0.08 | 1.394 |
+| sf, 1.08 V, 0 C | NFET | 1.080 | 0.389 | 0.350 | 0.327 | 0.014 | 0.38 | 1.257 |
+| fs, 1.08 V, 70 C | PFET | 1.080 | 0.302 | 0.354 | 0.355 | 0.069 | 0.86 | 1.100 |
+| tt, 1.2 V, 25 C | NFET | 1.200 | 0.368 | 0.332 | 0.371 | 0.129 | 0.97 | fits |
+| tt, 1.2 V, 25 C | PFET | 1.200 | 0.310 | 0.362 | 0.368 | 0.159 | 0.98 | fits |
 
-The "Needs" column is the lowest supply at which the sink reaches 90% of its share, with the drops at that supply adding up to it. We found it by raising vdd and vdda together up to 1.8 V. Those supplies lie outside the operating range and serve only to measure the branch. At ff and fs both branches fit, and at sf the PFET branch fits (doc/headroom.csv has every corner).
+The "Needs" column is the lowest supply at which the sink reaches 90% of its share, with the drops at that supply adding up to it. We found it by raising vdd and vdda together up to 1.8 V. Those supplies lie outside the operating range and serve only to measure the branch. At ff both branches fit, and so do the PFET branch at sf and the NFET branch at fs (doc/headroom.csv has every corner). The PFET branch at fs misses by only 20 mV, with 69 mV across its sink.
 
-The stack that was used is the same at every corner. Each NFET diode is six parallel columns of eight series cell pull-downs, and each PFET diode two columns of eight cell pull-ups. We built no one-diode stack for low supply. Where a branch does not fit, its clamp gate bottoms out near ground (g1 at 4 mV and g2 at 2 mV at ss), and SramVSS settles where the clamps' own source-gate voltage carries the array's leakage. At ss that is 0.303 V with nominal models, which leaves 0.777 V across the cells. This is the safe side. The cells keep more voltage than the replica level would give them, and at 0 C their leakage is below 0.1 nA for the whole array. The hold bench measures the hold margin there under mismatch, and its figure is in the results table.
+Every supply point of the sweep is solved at 80 C and carried to the corner's temperature in 16 steps, with each load cell's storage nodes tied to the rails they hold. This is how the hold bench finds its operating point, which fails when it is solved directly in the cold.
+
+The stack that was used is the same at every corner. Each NFET diode is six parallel columns of eight series cell pull-downs, and each PFET diode two columns of eight cell pull-ups. We built no one-diode stack for low supply. Where a branch does not fit, its clamp gate bottoms out near ground (g1 at 2 mV and g2 at 1 mV at ss), and SramVSS settles where the clamps' own source-gate voltage carries the array's leakage. At ss that is 0.303 V with nominal models, which leaves 0.777 V across the cells. This is the safe side. The cells keep more voltage than the replica level would give them, and at 0 C their leakage is below 0.1 nA for the whole array. The hold bench measures the hold margin there under mismatch, and its figure is in the results table.
 
 ## Write margin
 
