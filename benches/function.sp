@@ -5,11 +5,12 @@
 .model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/host/wellsleep_host.vvp" "+function"] delay={clock_to_q}
 
 * Almost all of the CPU time goes into the busy cycles, at about 100 ms a time
-* point, nearly all of it in device evaluation. At tt the default reltol cut a
-* write cycle from 17 to 7.9 s, and KLU saves a tenth. This bench counts bit
-* errors and times nothing, and the dwell and settled SramVSS are checked
-* against runs at reltol 1e-4.
-.option klu reltol=1e-3
+* point, nearly all of it in device evaluation. This bench counts bit errors
+* and times nothing, so it runs at reltol 3e-4 rather than the project's 1e-4.
+* At 1e-3 the generator's start-up stopped the run with a time step too small
+* (ff and sf, and tt with trtol 3), because the self-cascode's inner nodes
+* move by most of a volt in a few steps when the start node releases.
+.option klu reltol=3e-4
 
 .control
 * XSPICE parts would cut trtol to 1 for the whole deck. The bridges set their

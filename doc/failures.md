@@ -88,3 +88,6 @@ Solved directly at sf, 1.08 V, 0 C, the start-up bench's operating point with th
 
 ## Inner nodes of the self-cascode below ground in the function bench
 With the larger reference, the function bench at tt stopped 225 ns into the run with a time step too small, reported at the harness node trail. At the last time points the inner nodes of the self-cascode stack swung outside the rails (s0 at -1.39 V, and s4 at -0.42 V in a second try), while vg fell by 0.27 V in one 10 ns step. The deck's reltol of 1e-3 let that through, and the same deck ran its first microsecond at reltol 1e-4. The injector was a column of four cell pull-ups, which drove vn, and through the mirrors vg, very hard. As one 0.15 x 10 um device it still starts the reference at all five corners, and the function bench ran through. A 0.15 x 2 um injector stopped at 239 ns.
+
+## Function bench stopped in the generator's start-up
+With the live reference landed, the function deck at reltol 1e-3 stopped with a time step too small at ff (574 ns, in the writes) and at sf (2.25 ms), while it passed at tt, ss and fs. In the last steps before the stop at ff the start node released (0.79 to 1.13 V) and the inner nodes of the self-cascode stack (s3, s4) moved by 0.3 to 0.8 V. A trtol of 3 passed ff and sf but stopped at tt (370 ns). At reltol 3e-4 with trtol 7 the deck passed at tt, ff and sf, at 18 to 21 minutes of CPU a corner with seven runs sharing the machine, against 11 to 16 minutes before. The circuit itself was left as it is: its own start-up bench settles at every corner.
