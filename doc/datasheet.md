@@ -167,15 +167,15 @@ The plot shows one cell's sleep leakage by path and its hold margin against the 
 
 ## What was simulated
 
-Everything here comes from the schematic. The array is not drawn yet, so no figure includes extracted parasitics. Both sweeps use nominal models (no mismatch) at the five signoff corners (tt 1.2 V 25 C, ss 1.08 V 0 C, ff 1.32 V 70 C, sf 1.08 V 0 C, fs 1.08 V 70 C) and are DC operating points in ngspice, one thread a run.
+Everything here comes from the schematic. The array is not drawn yet, so no figure includes extracted parasitics. The leakage and headroom sweeps use nominal models (no mismatch) at the five signoff corners (tt 1.2 V 25 C, ss 1.08 V 0 C, ff 1.32 V 70 C, sf 1.08 V 0 C, fs 1.08 V 70 C) and are DC operating points in ngspice, one thread a run.
 
 | Sweep | Circuit | Command | ngspice CPU |
 |---|---|---|---|
-| N-sleep against P-sleep | one bit cell, q high, retention from 0.2 V to the supply in 40 mV steps plus the generator's level | `make sweeps` (python3 sweeps/sleep_choice.py) | about 30 s with the headroom |
-| headroom | bias generator asleep on the hold bench's 16-cell array stand-in, supply from the corner's value to 1.8 V in 20 mV steps | the same | |
+| N-sleep against P-sleep | one bit cell, q high, retention from 0.2 V to the supply in 40 mV steps plus the generator's level | `make sweeps` (python3 sweeps/sleep_choice.py) | about 8 minutes with the headroom, 3 to 4 minutes of wall time |
+| headroom | bias generator asleep on the hold bench's 16-cell array stand-in, with its load cells tied to their held levels; each supply point, from the corner's value to 1.8 V in 20 mV steps, is solved at 80 C and carried to the corner's temperature in 16 steps | the same | |
 | retention window | one bit cell, leakage nominal and hold margin with 30 mismatch samples | `make sweeps` (python3 sweeps/window.py) | about 8 minutes |
 | write margin | one bit cell, bitline write margin with nominal models and 30 mismatch samples, and the column's write driver on one cell | `make sweeps` (python3 sweeps/write_margin.py) | about 47 s |
 
-The results are in doc/sleep_choice.csv (leakage by path for both schemes at every corner and retention voltage) and doc/headroom.csv (the drops of both branches at the rail and where they fit). The start-up times and the settled SramVSS above come from the start-up bench (`signoff sim signoff/wellsleep.toml startup --corner NAME`) at all five corners.
+The results are in doc/sleep_choice.csv (leakage by path for both schemes at every corner and retention voltage) and doc/headroom.csv (the drops of both branches at the rail and where they fit). The start-up times above come from the start-up bench (`signoff sim signoff/wellsleep.toml startup --corner NAME`) at all five corners, and the settled SramVSS in the section on entry to sleep from the headroom sweep's point at the corner's supply. The two agree within 3 mV.
 
 Not simulated: P-sleep's own header and clamps, P-sleep with the n-well on the rail, the headroom under mismatch (the hold bench samples the generator at every corner), and the cell with q low, which is the mirror image of q high in a symmetric cell.
