@@ -91,3 +91,6 @@ With the larger reference, the function bench at tt stopped 225 ns into the run 
 
 ## Function bench stopped in the generator's start-up
 With the live reference landed, the function deck at reltol 1e-3 stopped with a time step too small at ff (574 ns, in the writes) and at sf (2.25 ms), while it passed at tt, ss and fs. In the last steps before the stop at ff the start node released (0.79 to 1.13 V) and the inner nodes of the self-cascode stack (s3, s4) moved by 0.3 to 0.8 V. A trtol of 3 passed ff and sf but stopped at tt (370 ns). At reltol 3e-4 with trtol 7 the deck passed at tt, ff and sf, at 18 to 21 minutes of CPU a corner with seven runs sharing the machine, against 11 to 16 minutes before. The circuit itself was left as it is: its own start-up bench settles at every corner.
+
+## Headroom sweep failed its operating point with the live reference
+With the live reference landed, the headroom deck of `make sweeps`, which released write currents into its load cells, failed its operating point at ss with "Transient op failed, timestep too small". It now ties the load cells to their held levels, takes the hold bench's nodesets, and reaches every supply point from 80 C by a temperature sweep, as the hold bench does. It then ran at all five corners, and a rerun reproduced its CSVs.
