@@ -29,22 +29,24 @@ The circuits are hand-written SPICE in `cells/`, the controller is SystemVerilog
 
 ## Results
 
-Every figure is from the schematic. The run column names what made it: `signoff sim signoff/wellsleep.toml BENCH --corner CORNER` on the date given, with the tree of that day. A row marked pending is listed with its reason in `signoff/pending`.
+Every figure is from the schematic and from the run of `.ci/run` on a clean clone of main on 2026-12-23 (`signoff run signoff/wellsleep.toml`, last line SIGNOFF FAIL because of the read mismatch row, which has since been listed in `signoff/pending`; CI wall time 1684 s on 8 cores). A row marked pending is listed with its reason in `signoff/pending`. The wall time of each bench at each corner in that run is in `doc/bench-times.md`.
 
 | Row | Limit | Bench | Corner | Figure | Run |
 |---|---|---|---|---|---|
-| Read access, clock to last q | <= 4 ns | read | ss, 1.08 V, 0 C | 3.21 ns | signoff sim, 2026-12-22 |
-| Read with mismatch, bit errors | 0 | read, 10 samples | ss, 1.08 V, 0 C | 0 in every sample | signoff sim, 2026-12-22 |
-| Read noise margin, mean - 3 sigma | >= 40 mV | readsnm, 30 samples | ff, 1.32 V, 70 C (worst of five) | 76.3 mV (tt 138.0, ss 172.9, sf 162.8, fs 85.4) | signoff run in CI, 2026-12-22 |
-| Hold noise margin, mean - 3 sigma | >= 50 mV | hold, 30 samples | ff, 1.32 V, 70 C (worst of five) | 110.4 mV at ff, 208.1 at fs; pending at tt, ss and sf, where some samples find no operating point | signoff sim, 2026-12-22 |
-| Sleep current, array and generator | <= 120 nA | sleep | ff, 1.32 V, 70 C | 31.5 nA | signoff sim, 2026-12-22 |
-| Sleep reduction | >= 3 | sleep | ff, 1.32 V, 70 C | 5.94 | signoff sim, 2026-12-22 |
-| Sleep reduction, stretch | >= 10 | sleep | ff, 1.32 V, 70 C | 5.94, missed (gates nothing) | signoff sim, 2026-12-22 |
-| Wake to first read | <= 10 ns | wake | ss, 1.08 V, 0 C | 6.97 ns, least cell voltage 763 mV | signoff sim, 2026-12-22 |
-| Active power, 100 MHz | <= 250 uW | power | tt, 1.2 V, 25 C | 137 uW | signoff sim, 2026-12-22 |
-| Function, bit errors | 0 | function | tt | 0 | signoff sim, 2026-12-22 |
-| Function at every corner, bit errors | 0 | function | all five | 0 at tt, ss, ff and sf; pending until the array is drawn and extracted | signoff sim, 2026-12-22 |
-| Bias start-up error | <= 20 mV | startup | all five | 0.098 mV worst (ss) | signoff sim, 2026-12-22 |
+| Read access, clock to last q | <= 4 ns | read | ss, 1.08 V, 0 C | 3.21 ns | CI, 2026-12-23 |
+| Read with mismatch, bit errors | 0 | read, 10 samples | ss, 1.08 V, 0 C | pending: 0 in nine samples, sample 6 stops in the supply ramp | CI, 2026-12-23 |
+| Read noise margin, mean - 3 sigma | >= 40 mV | readsnm, 30 samples | ff, 1.32 V, 70 C (worst of five) | 76.3 mV | CI, 2026-12-23 |
+| Hold noise margin, mean - 3 sigma | >= 50 mV | hold, 30 samples | ff, 1.32 V, 70 C (worst of five) | 169.9 mV | CI, 2026-12-23 |
+| Sleep current, array and generator | <= 120 nA | sleep | ff, 1.32 V, 70 C | 31.2 nA | CI, 2026-12-23 |
+| Sleep reduction | >= 3 | sleep | ff, 1.32 V, 70 C | 6.01 | CI, 2026-12-23 |
+| Sleep reduction, stretch | >= 10 | sleep | ff, 1.32 V, 70 C | 6.01, missed (gates nothing) | CI, 2026-12-23 |
+| Wake to first read | <= 10 ns | wake | ss, 1.08 V, 0 C | 6.97 ns | CI, 2026-12-23 |
+| Active power, 100 MHz | <= 250 uW | power | tt, 1.2 V, 25 C | 138.5 uW | CI, 2026-12-23 |
+| Function, bit errors | 0 | function | tt, 1.2 V, 25 C | 0 | CI, 2026-12-23 |
+| Function at every corner, bit errors | 0 | function | all five | 0 at every corner (the array is not drawn, so not extracted) | CI, 2026-12-23 |
+| Bias start-up error | <= 20 mV | startup | all five | 0.104 mV worst (ss) | CI, 2026-12-23 |
+| Model sleep current against transistors | within 25% | model | all five | pending, model not built | |
+| Controller bench, reset test, flow and slack | 0 failures, 0 unknown outputs, 0 violations, slack >= 0 | ctrl, flow | tt | pending: the reset test runs in `make check`, the rest is not built | |
 
 The read noise margin is taken with the cell's SramVSS at 0 V. In a read the footer lets SramVSS rise by some tens of millivolts, which the bench leaves out, because a DC row read on the footer left the row's other cells at their metastable point.
 
