@@ -12,8 +12,10 @@
 .control
 * XSPICE parts would cut trtol to 1 for the whole deck, which doubles the
 * time points of the macro. With the stepped supply ramp, 7 ran all eleven
-* runs at ss in a quarter less time than 3, with access_ns within 0.4%.
-set xtrtol=7
+* runs at ss in a quarter less time than 3, with access_ns within 0.4%, but
+* with the live reference mismatch sample 6 stopped in the ramp at 7 (time
+* step too small at 119 ns) and runs at 5.
+set xtrtol=5
 save clk ce we mark done vdd v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 tran 10p 440n 0 5n uic
 set wr_singlescale

@@ -29,12 +29,12 @@ The circuits are hand-written SPICE in `cells/`, the controller is SystemVerilog
 
 ## Results
 
-Every figure is from the schematic and from the run of `.ci/run` on a clean clone of main on 2026-12-23 (`signoff run signoff/wellsleep.toml`, last line SIGNOFF FAIL because of the read mismatch row, which has since been listed in `signoff/pending`; CI wall time 1684 s on 8 cores). A row marked pending is listed with its reason in `signoff/pending`. The wall time of each bench at each corner in that run is in `doc/bench-times.md`.
+Every figure is from the schematic and from the run of `.ci/run` on a clean clone of main on 2026-12-23 (`signoff run signoff/wellsleep.toml`, last line SIGNOFF FAIL because one read mismatch sample stopped in the supply ramp; the read deck was then changed and rerun alone; CI wall time 1684 s on 8 cores). A row marked pending is listed with its reason in `signoff/pending`. The wall time of each bench at each corner in that run is in `doc/bench-times.md`.
 
 | Row | Limit | Bench | Corner | Figure | Run |
 |---|---|---|---|---|---|
-| Read access, clock to last q | <= 4 ns | read | ss, 1.08 V, 0 C | 3.21 ns | CI, 2026-12-23 |
-| Read with mismatch, bit errors | 0 | read, 10 samples | ss, 1.08 V, 0 C | pending: 0 in nine samples, sample 6 stops in the supply ramp | CI, 2026-12-23 |
+| Read access, clock to last q | <= 4 ns | read | ss, 1.08 V, 0 C | 3.20 ns (3.21 ns in CI at trtol 7) | `signoff sim signoff/wellsleep.toml read --corner ss_1p08V_0C`, 2026-12-23 |
+| Read with mismatch, bit errors | 0 | read, 10 samples | ss, 1.08 V, 0 C | 0 in every sample (trtol 5; in CI at trtol 7 sample 6 stopped in the supply ramp) | `signoff sim signoff/wellsleep.toml read --corner ss_1p08V_0C`, 2026-12-23 |
 | Read noise margin, mean - 3 sigma | >= 40 mV | readsnm, 30 samples | ff, 1.32 V, 70 C (worst of five) | 76.3 mV | CI, 2026-12-23 |
 | Hold noise margin, mean - 3 sigma | >= 50 mV | hold, 30 samples | ff, 1.32 V, 70 C (worst of five) | 169.9 mV | CI, 2026-12-23 |
 | Sleep current, array and generator | <= 120 nA | sleep | ff, 1.32 V, 70 C | 31.2 nA | CI, 2026-12-23 |
