@@ -94,3 +94,6 @@ With the live reference landed, the function deck at reltol 1e-3 stopped with a 
 
 ## Headroom sweep failed its operating point with the live reference
 With the live reference landed, the headroom deck of `make sweeps`, which released write currents into its load cells, failed its operating point at ss with "Transient op failed, timestep too small". It now ties the load cells to their held levels, takes the hold bench's nodesets, and reaches every supply point from 80 C by a temperature sweep, as the hold bench does. It then ran at all five corners, and a rerun reproduced its CSVs.
+
+## Read mismatch sample stopped in the supply ramp
+With the live reference landed, mismatch sample 6 of the read bench at ss stopped 119 ns into the supply ramp with a time step too small (trtol 7 for the XSPICE parts), while the nominal run and the other nine samples read both patterns with no bit error. A maximum step of 2 ns stopped at the same point. trtol 5 and 6 both ran it through, and the read deck now uses 5: all eleven runs at ss then passed, with access_ns 3.2035 ns nominal.
