@@ -2,15 +2,18 @@ Design review
 =============
 
 The plan was reviewed twice before and during the first transistor cut, by
-working concrete cases through it by hand. Nothing in either review was
-simulated. The tables keep each fault that held, the case that shows it, how
-bad it is, what we did, and the test or run that covers it now. Where the
-cover is a row of ``signoff run``, the row's name is given.
+working concrete cases through it by hand, and each landing of the macro was
+reviewed again by reading its netlists and benches and by scratch runs outside
+the project. The first two tables were worked by hand, with nothing simulated.
+The tables keep each fault that held, the case that shows it, how bad it is,
+what we did, and the test or run that covers it now. Where the cover is a row
+of ``signoff run``, the row's name is given.
 
-At this stage only the read noise-margin bench, the controller's Icarus
-tests and the scratch decoder runs named below have been run. The hold,
-sleep, start-up, read, wake, power and function benches are not built yet,
-so every cover that names them stands on the pending list until they run.
+Every bench named in the covers is built and runs in CI (hold, read noise
+margin, sleep, start-up, read, wake, power and function), and the start-up
+bench refuses a reference current outside its stated range. The covers that
+are still to be built (the real-number model, the controller's self-checking
+bench and its flow) stand on the pending list.
 
 First review
 ------------
@@ -189,9 +192,10 @@ Second review
        operating point can converge to the same dead state
      - ss, 1.08 V, 0 C with a start-up circuit that does not fire
      - hides a dead generator
-     - not built yet: the start-up bench must also require the reference
-       current after the ramp to lie in a stated absolute range, and take its
-       reference operating point from a solution checked to be live
+     - the start-up bench requires the reference current after the ramp to
+       lie in 0.15 to 1.5 nA (the live reference carries 0.46 to 0.75 nA at
+       the five corners), and refuses an operating point whose reference is
+       not live
      - bias_startup at every corner; the planted bias-generator fault
 
 Review of the first landing

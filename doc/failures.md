@@ -66,7 +66,7 @@ With the timer charged by a quarter of the reference through sixteen PMOS in ser
 The sleep bench ran once outside CI at ss, 1.08 V, 0 C and tt, 1.2 V, 25 C with `gmin` and `abstol` at 1e-12 (the defaults), 1e-15 (the project's setting) and 1e-17. Settled SramVSS was 0.30561, 0.30553 and 0.30553 V at ss and 0.41874 V at every setting at tt, and the sleep current 1.2725, 1.2723 and 1.2723 nA at ss and 4.6398 nA at every setting at tt, so the figures move by less than 0.03%. The tightening is kept for the operating points, which needed it.
 
 ## Relaxed time-step control stopped the supply ramps
-XSPICE parts make ngspice cut `trtol` from 7 to 1 for the whole deck, which doubles the time points of the macro, so the first decks set it back to 7. With the tightened `gmin` and `abstol`, nine of ten mismatch samples of the read bench at ss then stopped in the supply ramp near 120 ns with a time step too small, and a function run with `reltol` 1e-3 stopped at 71 ns. The read and power decks now use 3, which ran all eleven read runs at ss, and only the function deck, which has no mismatch samples, keeps 7 with the project's `reltol`.
+XSPICE parts make ngspice cut `trtol` from 7 to 1 for the whole deck, which doubles the time points of the macro, so the first decks set it back to 7. With the tightened `gmin` and `abstol`, nine of ten mismatch samples of the read bench at ss then stopped in the supply ramp near 120 ns with a time step too small, and a function run with `reltol` 1e-3 stopped at 71 ns. The read and power decks were set to 3 at that point, which ran all eleven read runs at ss, and only the function deck, which has no mismatch samples, kept 7 with the project's `reltol`. The later entries below moved them again.
 
 ## Function run stopped in the supply ramp at tt
 With the generator of the sleep-bench landing, the function deck (KLU, trtol 7 for the XSPICE parts, the project's reltol of 1e-4) stopped 51 ns into the 200 ns supply ramp at tt with a time step too small, after 26 accepted points. The nodes moving fastest at the last good point were the generator's start-up injector and the internal nodes of the kit buffers. trtol 3 passed at all five corners but cost 22 s of CPU a write cycle, and reltol 1e-3 stopped at 47 ns (trtol 3) or 253 ns (trtol 7). A 50 ns ramp passed at tt, ff and fs and stopped near 19 ns at ss and sf. The vdd ramp of the macro benches is now the same straight line given in segments, whose breakpoints keep the step short in the ramp. With 40 segments of 5 ns, trtol 7 and reltol 1e-3 the function bench ran at all five corners, but 7 of 10 read mismatch samples at ss still stopped near 122 ns with trtol 7. With 100 segments of 2 ns all eleven read runs at ss passed with trtol 7. A trtol of 15 saved another fifth of the function bench's busy cycles but stopped in its second read phase at tt and sf.
