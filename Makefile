@@ -13,8 +13,8 @@ TYPICAL := tt_1p20V_25C
 
 all: function
 
-# controller synthesis check and the Icarus models that the benches load
-build: build/ctrl/synth.log build/host/wellsleep_host.vvp
+# controller synthesis check, the Icarus models that the benches load and the drawn array
+build: build/ctrl/synth.log build/host/wellsleep_host.vvp build/gds/array.gds
 
 build/ctrl/synth.log: rtl/wellsleep_ctrl.sv
 	@mkdir -p $(@D)
@@ -24,6 +24,11 @@ build/ctrl/synth.log: rtl/wellsleep_ctrl.sv
 build/host/wellsleep_host.vvp: rtl/wellsleep_ctrl.sv benches/host/wellsleep_host.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $^
+
+# the kit's PCells load only in the Python that has the klayout module
+build/gds/array.gds: layout/array.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) $< $@
 
 # main function bench at the typical corner
 function: build
