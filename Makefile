@@ -9,7 +9,7 @@ YOSYS ?= yosys
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_1p20V_25C
 
-.PHONY: all build function check test test-ctrl test-snm test-host test-macro test-window test-startup test-hold test-times test-sleep-choice test-write-margin sweeps clean
+.PHONY: all build function picture check test test-ctrl test-snm test-host test-macro test-window test-startup test-hold test-times test-sleep-choice test-write-margin sweeps clean
 
 all: function
 
@@ -29,6 +29,10 @@ build/host/wellsleep_host.vvp: rtl/wellsleep_ctrl.sv benches/host/wellsleep_host
 build/gds/array.gds: layout/array.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) $< $@
+
+# pictures of the drawn array for the docs, rewrites doc/array.png and doc/array_cells.png
+picture: build/gds/array.gds
+	$(PYTHON_EXE) layout/picture.py $<
 
 # main function bench at the typical corner
 function: build
