@@ -140,20 +140,22 @@ cbias_ok bias_ok 0 2f
 * latches ramp up balanced and resolve together after the ramp, which stops
 * the run with a time step too small. Lifting one side by 0.3 V, below any
 * junction's turn-on, starts every cell at 0 and every DOUT latch at 1.
-.ic v(xdut.xarr.xr0.xc0.qb)=0.3 v(xdut.xarr.xr0.xc1.qb)=0.3 v(xdut.xarr.xr0.xc2.qb)=0.3 v(xdut.xarr.xr0.xc3.qb)=0.3 v(xdut.xarr.xr0.xc4.qb)=0.3 v(xdut.xarr.xr0.xc5.qb)=0.3 v(xdut.xarr.xr0.xc6.qb)=0.3 v(xdut.xarr.xr0.xc7.qb)=0.3 v(xdut.xarr.xr0.xc8.qb)=0.3 v(xdut.xarr.xr0.xc9.qb)=0.3 v(xdut.xarr.xr0.xc10.qb)=0.3 v(xdut.xarr.xr0.xc11.qb)=0.3 v(xdut.xarr.xr0.xc12.qb)=0.3 v(xdut.xarr.xr0.xc13.qb)=0.3 v(xdut.xarr.xr0.xc14.qb)=0.3 v(xdut.xarr.xr0.xc15.qb)=0.3
-.ic v(xdut.xarr.xr1.xc0.qb)=0.3 v(xdut.xarr.xr1.xc1.qb)=0.3 v(xdut.xarr.xr1.xc2.qb)=0.3 v(xdut.xarr.xr1.xc3.qb)=0.3 v(xdut.xarr.xr1.xc4.qb)=0.3 v(xdut.xarr.xr1.xc5.qb)=0.3 v(xdut.xarr.xr1.xc6.qb)=0.3 v(xdut.xarr.xr1.xc7.qb)=0.3 v(xdut.xarr.xr1.xc8.qb)=0.3 v(xdut.xarr.xr1.xc9.qb)=0.3 v(xdut.xarr.xr1.xc10.qb)=0.3 v(xdut.xarr.xr1.xc11.qb)=0.3 v(xdut.xarr.xr1.xc12.qb)=0.3 v(xdut.xarr.xr1.xc13.qb)=0.3 v(xdut.xarr.xr1.xc14.qb)=0.3 v(xdut.xarr.xr1.xc15.qb)=0.3
-.ic v(xdut.xarr.xr2.xc0.qb)=0.3 v(xdut.xarr.xr2.xc1.qb)=0.3 v(xdut.xarr.xr2.xc2.qb)=0.3 v(xdut.xarr.xr2.xc3.qb)=0.3 v(xdut.xarr.xr2.xc4.qb)=0.3 v(xdut.xarr.xr2.xc5.qb)=0.3 v(xdut.xarr.xr2.xc6.qb)=0.3 v(xdut.xarr.xr2.xc7.qb)=0.3 v(xdut.xarr.xr2.xc8.qb)=0.3 v(xdut.xarr.xr2.xc9.qb)=0.3 v(xdut.xarr.xr2.xc10.qb)=0.3 v(xdut.xarr.xr2.xc11.qb)=0.3 v(xdut.xarr.xr2.xc12.qb)=0.3 v(xdut.xarr.xr2.xc13.qb)=0.3 v(xdut.xarr.xr2.xc14.qb)=0.3 v(xdut.xarr.xr2.xc15.qb)=0.3
-.ic v(xdut.xarr.xr3.xc0.qb)=0.3 v(xdut.xarr.xr3.xc1.qb)=0.3 v(xdut.xarr.xr3.xc2.qb)=0.3 v(xdut.xarr.xr3.xc3.qb)=0.3 v(xdut.xarr.xr3.xc4.qb)=0.3 v(xdut.xarr.xr3.xc5.qb)=0.3 v(xdut.xarr.xr3.xc6.qb)=0.3 v(xdut.xarr.xr3.xc7.qb)=0.3 v(xdut.xarr.xr3.xc8.qb)=0.3 v(xdut.xarr.xr3.xc9.qb)=0.3 v(xdut.xarr.xr3.xc10.qb)=0.3 v(xdut.xarr.xr3.xc11.qb)=0.3 v(xdut.xarr.xr3.xc12.qb)=0.3 v(xdut.xarr.xr3.xc13.qb)=0.3 v(xdut.xarr.xr3.xc14.qb)=0.3 v(xdut.xarr.xr3.xc15.qb)=0.3
-.ic v(xdut.xarr.xr4.xc0.qb)=0.3 v(xdut.xarr.xr4.xc1.qb)=0.3 v(xdut.xarr.xr4.xc2.qb)=0.3 v(xdut.xarr.xr4.xc3.qb)=0.3 v(xdut.xarr.xr4.xc4.qb)=0.3 v(xdut.xarr.xr4.xc5.qb)=0.3 v(xdut.xarr.xr4.xc6.qb)=0.3 v(xdut.xarr.xr4.xc7.qb)=0.3 v(xdut.xarr.xr4.xc8.qb)=0.3 v(xdut.xarr.xr4.xc9.qb)=0.3 v(xdut.xarr.xr4.xc10.qb)=0.3 v(xdut.xarr.xr4.xc11.qb)=0.3 v(xdut.xarr.xr4.xc12.qb)=0.3 v(xdut.xarr.xr4.xc13.qb)=0.3 v(xdut.xarr.xr4.xc14.qb)=0.3 v(xdut.xarr.xr4.xc15.qb)=0.3
-.ic v(xdut.xarr.xr5.xc0.qb)=0.3 v(xdut.xarr.xr5.xc1.qb)=0.3 v(xdut.xarr.xr5.xc2.qb)=0.3 v(xdut.xarr.xr5.xc3.qb)=0.3 v(xdut.xarr.xr5.xc4.qb)=0.3 v(xdut.xarr.xr5.xc5.qb)=0.3 v(xdut.xarr.xr5.xc6.qb)=0.3 v(xdut.xarr.xr5.xc7.qb)=0.3 v(xdut.xarr.xr5.xc8.qb)=0.3 v(xdut.xarr.xr5.xc9.qb)=0.3 v(xdut.xarr.xr5.xc10.qb)=0.3 v(xdut.xarr.xr5.xc11.qb)=0.3 v(xdut.xarr.xr5.xc12.qb)=0.3 v(xdut.xarr.xr5.xc13.qb)=0.3 v(xdut.xarr.xr5.xc14.qb)=0.3 v(xdut.xarr.xr5.xc15.qb)=0.3
-.ic v(xdut.xarr.xr6.xc0.qb)=0.3 v(xdut.xarr.xr6.xc1.qb)=0.3 v(xdut.xarr.xr6.xc2.qb)=0.3 v(xdut.xarr.xr6.xc3.qb)=0.3 v(xdut.xarr.xr6.xc4.qb)=0.3 v(xdut.xarr.xr6.xc5.qb)=0.3 v(xdut.xarr.xr6.xc6.qb)=0.3 v(xdut.xarr.xr6.xc7.qb)=0.3 v(xdut.xarr.xr6.xc8.qb)=0.3 v(xdut.xarr.xr6.xc9.qb)=0.3 v(xdut.xarr.xr6.xc10.qb)=0.3 v(xdut.xarr.xr6.xc11.qb)=0.3 v(xdut.xarr.xr6.xc12.qb)=0.3 v(xdut.xarr.xr6.xc13.qb)=0.3 v(xdut.xarr.xr6.xc14.qb)=0.3 v(xdut.xarr.xr6.xc15.qb)=0.3
-.ic v(xdut.xarr.xr7.xc0.qb)=0.3 v(xdut.xarr.xr7.xc1.qb)=0.3 v(xdut.xarr.xr7.xc2.qb)=0.3 v(xdut.xarr.xr7.xc3.qb)=0.3 v(xdut.xarr.xr7.xc4.qb)=0.3 v(xdut.xarr.xr7.xc5.qb)=0.3 v(xdut.xarr.xr7.xc6.qb)=0.3 v(xdut.xarr.xr7.xc7.qb)=0.3 v(xdut.xarr.xr7.xc8.qb)=0.3 v(xdut.xarr.xr7.xc9.qb)=0.3 v(xdut.xarr.xr7.xc10.qb)=0.3 v(xdut.xarr.xr7.xc11.qb)=0.3 v(xdut.xarr.xr7.xc12.qb)=0.3 v(xdut.xarr.xr7.xc13.qb)=0.3 v(xdut.xarr.xr7.xc14.qb)=0.3 v(xdut.xarr.xr7.xc15.qb)=0.3
-.ic v(xdut.xarr.xr8.xc0.qb)=0.3 v(xdut.xarr.xr8.xc1.qb)=0.3 v(xdut.xarr.xr8.xc2.qb)=0.3 v(xdut.xarr.xr8.xc3.qb)=0.3 v(xdut.xarr.xr8.xc4.qb)=0.3 v(xdut.xarr.xr8.xc5.qb)=0.3 v(xdut.xarr.xr8.xc6.qb)=0.3 v(xdut.xarr.xr8.xc7.qb)=0.3 v(xdut.xarr.xr8.xc8.qb)=0.3 v(xdut.xarr.xr8.xc9.qb)=0.3 v(xdut.xarr.xr8.xc10.qb)=0.3 v(xdut.xarr.xr8.xc11.qb)=0.3 v(xdut.xarr.xr8.xc12.qb)=0.3 v(xdut.xarr.xr8.xc13.qb)=0.3 v(xdut.xarr.xr8.xc14.qb)=0.3 v(xdut.xarr.xr8.xc15.qb)=0.3
-.ic v(xdut.xarr.xr9.xc0.qb)=0.3 v(xdut.xarr.xr9.xc1.qb)=0.3 v(xdut.xarr.xr9.xc2.qb)=0.3 v(xdut.xarr.xr9.xc3.qb)=0.3 v(xdut.xarr.xr9.xc4.qb)=0.3 v(xdut.xarr.xr9.xc5.qb)=0.3 v(xdut.xarr.xr9.xc6.qb)=0.3 v(xdut.xarr.xr9.xc7.qb)=0.3 v(xdut.xarr.xr9.xc8.qb)=0.3 v(xdut.xarr.xr9.xc9.qb)=0.3 v(xdut.xarr.xr9.xc10.qb)=0.3 v(xdut.xarr.xr9.xc11.qb)=0.3 v(xdut.xarr.xr9.xc12.qb)=0.3 v(xdut.xarr.xr9.xc13.qb)=0.3 v(xdut.xarr.xr9.xc14.qb)=0.3 v(xdut.xarr.xr9.xc15.qb)=0.3
-.ic v(xdut.xarr.xr10.xc0.qb)=0.3 v(xdut.xarr.xr10.xc1.qb)=0.3 v(xdut.xarr.xr10.xc2.qb)=0.3 v(xdut.xarr.xr10.xc3.qb)=0.3 v(xdut.xarr.xr10.xc4.qb)=0.3 v(xdut.xarr.xr10.xc5.qb)=0.3 v(xdut.xarr.xr10.xc6.qb)=0.3 v(xdut.xarr.xr10.xc7.qb)=0.3 v(xdut.xarr.xr10.xc8.qb)=0.3 v(xdut.xarr.xr10.xc9.qb)=0.3 v(xdut.xarr.xr10.xc10.qb)=0.3 v(xdut.xarr.xr10.xc11.qb)=0.3 v(xdut.xarr.xr10.xc12.qb)=0.3 v(xdut.xarr.xr10.xc13.qb)=0.3 v(xdut.xarr.xr10.xc14.qb)=0.3 v(xdut.xarr.xr10.xc15.qb)=0.3
-.ic v(xdut.xarr.xr11.xc0.qb)=0.3 v(xdut.xarr.xr11.xc1.qb)=0.3 v(xdut.xarr.xr11.xc2.qb)=0.3 v(xdut.xarr.xr11.xc3.qb)=0.3 v(xdut.xarr.xr11.xc4.qb)=0.3 v(xdut.xarr.xr11.xc5.qb)=0.3 v(xdut.xarr.xr11.xc6.qb)=0.3 v(xdut.xarr.xr11.xc7.qb)=0.3 v(xdut.xarr.xr11.xc8.qb)=0.3 v(xdut.xarr.xr11.xc9.qb)=0.3 v(xdut.xarr.xr11.xc10.qb)=0.3 v(xdut.xarr.xr11.xc11.qb)=0.3 v(xdut.xarr.xr11.xc12.qb)=0.3 v(xdut.xarr.xr11.xc13.qb)=0.3 v(xdut.xarr.xr11.xc14.qb)=0.3 v(xdut.xarr.xr11.xc15.qb)=0.3
-.ic v(xdut.xarr.xr12.xc0.qb)=0.3 v(xdut.xarr.xr12.xc1.qb)=0.3 v(xdut.xarr.xr12.xc2.qb)=0.3 v(xdut.xarr.xr12.xc3.qb)=0.3 v(xdut.xarr.xr12.xc4.qb)=0.3 v(xdut.xarr.xr12.xc5.qb)=0.3 v(xdut.xarr.xr12.xc6.qb)=0.3 v(xdut.xarr.xr12.xc7.qb)=0.3 v(xdut.xarr.xr12.xc8.qb)=0.3 v(xdut.xarr.xr12.xc9.qb)=0.3 v(xdut.xarr.xr12.xc10.qb)=0.3 v(xdut.xarr.xr12.xc11.qb)=0.3 v(xdut.xarr.xr12.xc12.qb)=0.3 v(xdut.xarr.xr12.xc13.qb)=0.3 v(xdut.xarr.xr12.xc14.qb)=0.3 v(xdut.xarr.xr12.xc15.qb)=0.3
-.ic v(xdut.xarr.xr13.xc0.qb)=0.3 v(xdut.xarr.xr13.xc1.qb)=0.3 v(xdut.xarr.xr13.xc2.qb)=0.3 v(xdut.xarr.xr13.xc3.qb)=0.3 v(xdut.xarr.xr13.xc4.qb)=0.3 v(xdut.xarr.xr13.xc5.qb)=0.3 v(xdut.xarr.xr13.xc6.qb)=0.3 v(xdut.xarr.xr13.xc7.qb)=0.3 v(xdut.xarr.xr13.xc8.qb)=0.3 v(xdut.xarr.xr13.xc9.qb)=0.3 v(xdut.xarr.xr13.xc10.qb)=0.3 v(xdut.xarr.xr13.xc11.qb)=0.3 v(xdut.xarr.xr13.xc12.qb)=0.3 v(xdut.xarr.xr13.xc13.qb)=0.3 v(xdut.xarr.xr13.xc14.qb)=0.3 v(xdut.xarr.xr13.xc15.qb)=0.3
-.ic v(xdut.xarr.xr14.xc0.qb)=0.3 v(xdut.xarr.xr14.xc1.qb)=0.3 v(xdut.xarr.xr14.xc2.qb)=0.3 v(xdut.xarr.xr14.xc3.qb)=0.3 v(xdut.xarr.xr14.xc4.qb)=0.3 v(xdut.xarr.xr14.xc5.qb)=0.3 v(xdut.xarr.xr14.xc6.qb)=0.3 v(xdut.xarr.xr14.xc7.qb)=0.3 v(xdut.xarr.xr14.xc8.qb)=0.3 v(xdut.xarr.xr14.xc9.qb)=0.3 v(xdut.xarr.xr14.xc10.qb)=0.3 v(xdut.xarr.xr14.xc11.qb)=0.3 v(xdut.xarr.xr14.xc12.qb)=0.3 v(xdut.xarr.xr14.xc13.qb)=0.3 v(xdut.xarr.xr14.xc14.qb)=0.3 v(xdut.xarr.xr14.xc15.qb)=0.3
-.ic v(xdut.xarr.xr15.xc0.qb)=0.3 v(xdut.xarr.xr15.xc1.qb)=0.3 v(xdut.xarr.xr15.xc2.qb)=0.3 v(xdut.xarr.xr15.xc3.qb)=0.3 v(xdut.xarr.xr15.xc4.qb)=0.3 v(xdut.xarr.xr15.xc5.qb)=0.3 v(xdut.xarr.xr15.xc6.qb)=0.3 v(xdut.xarr.xr15.xc7.qb)=0.3 v(xdut.xarr.xr15.xc8.qb)=0.3 v(xdut.xarr.xr15.xc9.qb)=0.3 v(xdut.xarr.xr15.xc10.qb)=0.3 v(xdut.xarr.xr15.xc11.qb)=0.3 v(xdut.xarr.xr15.xc12.qb)=0.3 v(xdut.xarr.xr15.xc13.qb)=0.3 v(xdut.xarr.xr15.xc14.qb)=0.3 v(xdut.xarr.xr15.xc15.qb)=0.3
+* The cells are named as nets of the extracted array, because signoff does
+* not rewrite names below the macro's instance.
+.ic v(xdut.xarr.xr0_xc0_qb)=0.3 v(xdut.xarr.xr0_xc1_qb)=0.3 v(xdut.xarr.xr0_xc2_qb)=0.3 v(xdut.xarr.xr0_xc3_qb)=0.3 v(xdut.xarr.xr0_xc4_qb)=0.3 v(xdut.xarr.xr0_xc5_qb)=0.3 v(xdut.xarr.xr0_xc6_qb)=0.3 v(xdut.xarr.xr0_xc7_qb)=0.3 v(xdut.xarr.xr0_xc8_qb)=0.3 v(xdut.xarr.xr0_xc9_qb)=0.3 v(xdut.xarr.xr0_xc10_qb)=0.3 v(xdut.xarr.xr0_xc11_qb)=0.3 v(xdut.xarr.xr0_xc12_qb)=0.3 v(xdut.xarr.xr0_xc13_qb)=0.3 v(xdut.xarr.xr0_xc14_qb)=0.3 v(xdut.xarr.xr0_xc15_qb)=0.3
+.ic v(xdut.xarr.xr1_xc0_qb)=0.3 v(xdut.xarr.xr1_xc1_qb)=0.3 v(xdut.xarr.xr1_xc2_qb)=0.3 v(xdut.xarr.xr1_xc3_qb)=0.3 v(xdut.xarr.xr1_xc4_qb)=0.3 v(xdut.xarr.xr1_xc5_qb)=0.3 v(xdut.xarr.xr1_xc6_qb)=0.3 v(xdut.xarr.xr1_xc7_qb)=0.3 v(xdut.xarr.xr1_xc8_qb)=0.3 v(xdut.xarr.xr1_xc9_qb)=0.3 v(xdut.xarr.xr1_xc10_qb)=0.3 v(xdut.xarr.xr1_xc11_qb)=0.3 v(xdut.xarr.xr1_xc12_qb)=0.3 v(xdut.xarr.xr1_xc13_qb)=0.3 v(xdut.xarr.xr1_xc14_qb)=0.3 v(xdut.xarr.xr1_xc15_qb)=0.3
+.ic v(xdut.xarr.xr2_xc0_qb)=0.3 v(xdut.xarr.xr2_xc1_qb)=0.3 v(xdut.xarr.xr2_xc2_qb)=0.3 v(xdut.xarr.xr2_xc3_qb)=0.3 v(xdut.xarr.xr2_xc4_qb)=0.3 v(xdut.xarr.xr2_xc5_qb)=0.3 v(xdut.xarr.xr2_xc6_qb)=0.3 v(xdut.xarr.xr2_xc7_qb)=0.3 v(xdut.xarr.xr2_xc8_qb)=0.3 v(xdut.xarr.xr2_xc9_qb)=0.3 v(xdut.xarr.xr2_xc10_qb)=0.3 v(xdut.xarr.xr2_xc11_qb)=0.3 v(xdut.xarr.xr2_xc12_qb)=0.3 v(xdut.xarr.xr2_xc13_qb)=0.3 v(xdut.xarr.xr2_xc14_qb)=0.3 v(xdut.xarr.xr2_xc15_qb)=0.3
+.ic v(xdut.xarr.xr3_xc0_qb)=0.3 v(xdut.xarr.xr3_xc1_qb)=0.3 v(xdut.xarr.xr3_xc2_qb)=0.3 v(xdut.xarr.xr3_xc3_qb)=0.3 v(xdut.xarr.xr3_xc4_qb)=0.3 v(xdut.xarr.xr3_xc5_qb)=0.3 v(xdut.xarr.xr3_xc6_qb)=0.3 v(xdut.xarr.xr3_xc7_qb)=0.3 v(xdut.xarr.xr3_xc8_qb)=0.3 v(xdut.xarr.xr3_xc9_qb)=0.3 v(xdut.xarr.xr3_xc10_qb)=0.3 v(xdut.xarr.xr3_xc11_qb)=0.3 v(xdut.xarr.xr3_xc12_qb)=0.3 v(xdut.xarr.xr3_xc13_qb)=0.3 v(xdut.xarr.xr3_xc14_qb)=0.3 v(xdut.xarr.xr3_xc15_qb)=0.3
+.ic v(xdut.xarr.xr4_xc0_qb)=0.3 v(xdut.xarr.xr4_xc1_qb)=0.3 v(xdut.xarr.xr4_xc2_qb)=0.3 v(xdut.xarr.xr4_xc3_qb)=0.3 v(xdut.xarr.xr4_xc4_qb)=0.3 v(xdut.xarr.xr4_xc5_qb)=0.3 v(xdut.xarr.xr4_xc6_qb)=0.3 v(xdut.xarr.xr4_xc7_qb)=0.3 v(xdut.xarr.xr4_xc8_qb)=0.3 v(xdut.xarr.xr4_xc9_qb)=0.3 v(xdut.xarr.xr4_xc10_qb)=0.3 v(xdut.xarr.xr4_xc11_qb)=0.3 v(xdut.xarr.xr4_xc12_qb)=0.3 v(xdut.xarr.xr4_xc13_qb)=0.3 v(xdut.xarr.xr4_xc14_qb)=0.3 v(xdut.xarr.xr4_xc15_qb)=0.3
+.ic v(xdut.xarr.xr5_xc0_qb)=0.3 v(xdut.xarr.xr5_xc1_qb)=0.3 v(xdut.xarr.xr5_xc2_qb)=0.3 v(xdut.xarr.xr5_xc3_qb)=0.3 v(xdut.xarr.xr5_xc4_qb)=0.3 v(xdut.xarr.xr5_xc5_qb)=0.3 v(xdut.xarr.xr5_xc6_qb)=0.3 v(xdut.xarr.xr5_xc7_qb)=0.3 v(xdut.xarr.xr5_xc8_qb)=0.3 v(xdut.xarr.xr5_xc9_qb)=0.3 v(xdut.xarr.xr5_xc10_qb)=0.3 v(xdut.xarr.xr5_xc11_qb)=0.3 v(xdut.xarr.xr5_xc12_qb)=0.3 v(xdut.xarr.xr5_xc13_qb)=0.3 v(xdut.xarr.xr5_xc14_qb)=0.3 v(xdut.xarr.xr5_xc15_qb)=0.3
+.ic v(xdut.xarr.xr6_xc0_qb)=0.3 v(xdut.xarr.xr6_xc1_qb)=0.3 v(xdut.xarr.xr6_xc2_qb)=0.3 v(xdut.xarr.xr6_xc3_qb)=0.3 v(xdut.xarr.xr6_xc4_qb)=0.3 v(xdut.xarr.xr6_xc5_qb)=0.3 v(xdut.xarr.xr6_xc6_qb)=0.3 v(xdut.xarr.xr6_xc7_qb)=0.3 v(xdut.xarr.xr6_xc8_qb)=0.3 v(xdut.xarr.xr6_xc9_qb)=0.3 v(xdut.xarr.xr6_xc10_qb)=0.3 v(xdut.xarr.xr6_xc11_qb)=0.3 v(xdut.xarr.xr6_xc12_qb)=0.3 v(xdut.xarr.xr6_xc13_qb)=0.3 v(xdut.xarr.xr6_xc14_qb)=0.3 v(xdut.xarr.xr6_xc15_qb)=0.3
+.ic v(xdut.xarr.xr7_xc0_qb)=0.3 v(xdut.xarr.xr7_xc1_qb)=0.3 v(xdut.xarr.xr7_xc2_qb)=0.3 v(xdut.xarr.xr7_xc3_qb)=0.3 v(xdut.xarr.xr7_xc4_qb)=0.3 v(xdut.xarr.xr7_xc5_qb)=0.3 v(xdut.xarr.xr7_xc6_qb)=0.3 v(xdut.xarr.xr7_xc7_qb)=0.3 v(xdut.xarr.xr7_xc8_qb)=0.3 v(xdut.xarr.xr7_xc9_qb)=0.3 v(xdut.xarr.xr7_xc10_qb)=0.3 v(xdut.xarr.xr7_xc11_qb)=0.3 v(xdut.xarr.xr7_xc12_qb)=0.3 v(xdut.xarr.xr7_xc13_qb)=0.3 v(xdut.xarr.xr7_xc14_qb)=0.3 v(xdut.xarr.xr7_xc15_qb)=0.3
+.ic v(xdut.xarr.xr8_xc0_qb)=0.3 v(xdut.xarr.xr8_xc1_qb)=0.3 v(xdut.xarr.xr8_xc2_qb)=0.3 v(xdut.xarr.xr8_xc3_qb)=0.3 v(xdut.xarr.xr8_xc4_qb)=0.3 v(xdut.xarr.xr8_xc5_qb)=0.3 v(xdut.xarr.xr8_xc6_qb)=0.3 v(xdut.xarr.xr8_xc7_qb)=0.3 v(xdut.xarr.xr8_xc8_qb)=0.3 v(xdut.xarr.xr8_xc9_qb)=0.3 v(xdut.xarr.xr8_xc10_qb)=0.3 v(xdut.xarr.xr8_xc11_qb)=0.3 v(xdut.xarr.xr8_xc12_qb)=0.3 v(xdut.xarr.xr8_xc13_qb)=0.3 v(xdut.xarr.xr8_xc14_qb)=0.3 v(xdut.xarr.xr8_xc15_qb)=0.3
+.ic v(xdut.xarr.xr9_xc0_qb)=0.3 v(xdut.xarr.xr9_xc1_qb)=0.3 v(xdut.xarr.xr9_xc2_qb)=0.3 v(xdut.xarr.xr9_xc3_qb)=0.3 v(xdut.xarr.xr9_xc4_qb)=0.3 v(xdut.xarr.xr9_xc5_qb)=0.3 v(xdut.xarr.xr9_xc6_qb)=0.3 v(xdut.xarr.xr9_xc7_qb)=0.3 v(xdut.xarr.xr9_xc8_qb)=0.3 v(xdut.xarr.xr9_xc9_qb)=0.3 v(xdut.xarr.xr9_xc10_qb)=0.3 v(xdut.xarr.xr9_xc11_qb)=0.3 v(xdut.xarr.xr9_xc12_qb)=0.3 v(xdut.xarr.xr9_xc13_qb)=0.3 v(xdut.xarr.xr9_xc14_qb)=0.3 v(xdut.xarr.xr9_xc15_qb)=0.3
+.ic v(xdut.xarr.xr10_xc0_qb)=0.3 v(xdut.xarr.xr10_xc1_qb)=0.3 v(xdut.xarr.xr10_xc2_qb)=0.3 v(xdut.xarr.xr10_xc3_qb)=0.3 v(xdut.xarr.xr10_xc4_qb)=0.3 v(xdut.xarr.xr10_xc5_qb)=0.3 v(xdut.xarr.xr10_xc6_qb)=0.3 v(xdut.xarr.xr10_xc7_qb)=0.3 v(xdut.xarr.xr10_xc8_qb)=0.3 v(xdut.xarr.xr10_xc9_qb)=0.3 v(xdut.xarr.xr10_xc10_qb)=0.3 v(xdut.xarr.xr10_xc11_qb)=0.3 v(xdut.xarr.xr10_xc12_qb)=0.3 v(xdut.xarr.xr10_xc13_qb)=0.3 v(xdut.xarr.xr10_xc14_qb)=0.3 v(xdut.xarr.xr10_xc15_qb)=0.3
+.ic v(xdut.xarr.xr11_xc0_qb)=0.3 v(xdut.xarr.xr11_xc1_qb)=0.3 v(xdut.xarr.xr11_xc2_qb)=0.3 v(xdut.xarr.xr11_xc3_qb)=0.3 v(xdut.xarr.xr11_xc4_qb)=0.3 v(xdut.xarr.xr11_xc5_qb)=0.3 v(xdut.xarr.xr11_xc6_qb)=0.3 v(xdut.xarr.xr11_xc7_qb)=0.3 v(xdut.xarr.xr11_xc8_qb)=0.3 v(xdut.xarr.xr11_xc9_qb)=0.3 v(xdut.xarr.xr11_xc10_qb)=0.3 v(xdut.xarr.xr11_xc11_qb)=0.3 v(xdut.xarr.xr11_xc12_qb)=0.3 v(xdut.xarr.xr11_xc13_qb)=0.3 v(xdut.xarr.xr11_xc14_qb)=0.3 v(xdut.xarr.xr11_xc15_qb)=0.3
+.ic v(xdut.xarr.xr12_xc0_qb)=0.3 v(xdut.xarr.xr12_xc1_qb)=0.3 v(xdut.xarr.xr12_xc2_qb)=0.3 v(xdut.xarr.xr12_xc3_qb)=0.3 v(xdut.xarr.xr12_xc4_qb)=0.3 v(xdut.xarr.xr12_xc5_qb)=0.3 v(xdut.xarr.xr12_xc6_qb)=0.3 v(xdut.xarr.xr12_xc7_qb)=0.3 v(xdut.xarr.xr12_xc8_qb)=0.3 v(xdut.xarr.xr12_xc9_qb)=0.3 v(xdut.xarr.xr12_xc10_qb)=0.3 v(xdut.xarr.xr12_xc11_qb)=0.3 v(xdut.xarr.xr12_xc12_qb)=0.3 v(xdut.xarr.xr12_xc13_qb)=0.3 v(xdut.xarr.xr12_xc14_qb)=0.3 v(xdut.xarr.xr12_xc15_qb)=0.3
+.ic v(xdut.xarr.xr13_xc0_qb)=0.3 v(xdut.xarr.xr13_xc1_qb)=0.3 v(xdut.xarr.xr13_xc2_qb)=0.3 v(xdut.xarr.xr13_xc3_qb)=0.3 v(xdut.xarr.xr13_xc4_qb)=0.3 v(xdut.xarr.xr13_xc5_qb)=0.3 v(xdut.xarr.xr13_xc6_qb)=0.3 v(xdut.xarr.xr13_xc7_qb)=0.3 v(xdut.xarr.xr13_xc8_qb)=0.3 v(xdut.xarr.xr13_xc9_qb)=0.3 v(xdut.xarr.xr13_xc10_qb)=0.3 v(xdut.xarr.xr13_xc11_qb)=0.3 v(xdut.xarr.xr13_xc12_qb)=0.3 v(xdut.xarr.xr13_xc13_qb)=0.3 v(xdut.xarr.xr13_xc14_qb)=0.3 v(xdut.xarr.xr13_xc15_qb)=0.3
+.ic v(xdut.xarr.xr14_xc0_qb)=0.3 v(xdut.xarr.xr14_xc1_qb)=0.3 v(xdut.xarr.xr14_xc2_qb)=0.3 v(xdut.xarr.xr14_xc3_qb)=0.3 v(xdut.xarr.xr14_xc4_qb)=0.3 v(xdut.xarr.xr14_xc5_qb)=0.3 v(xdut.xarr.xr14_xc6_qb)=0.3 v(xdut.xarr.xr14_xc7_qb)=0.3 v(xdut.xarr.xr14_xc8_qb)=0.3 v(xdut.xarr.xr14_xc9_qb)=0.3 v(xdut.xarr.xr14_xc10_qb)=0.3 v(xdut.xarr.xr14_xc11_qb)=0.3 v(xdut.xarr.xr14_xc12_qb)=0.3 v(xdut.xarr.xr14_xc13_qb)=0.3 v(xdut.xarr.xr14_xc14_qb)=0.3 v(xdut.xarr.xr14_xc15_qb)=0.3
+.ic v(xdut.xarr.xr15_xc0_qb)=0.3 v(xdut.xarr.xr15_xc1_qb)=0.3 v(xdut.xarr.xr15_xc2_qb)=0.3 v(xdut.xarr.xr15_xc3_qb)=0.3 v(xdut.xarr.xr15_xc4_qb)=0.3 v(xdut.xarr.xr15_xc5_qb)=0.3 v(xdut.xarr.xr15_xc6_qb)=0.3 v(xdut.xarr.xr15_xc7_qb)=0.3 v(xdut.xarr.xr15_xc8_qb)=0.3 v(xdut.xarr.xr15_xc9_qb)=0.3 v(xdut.xarr.xr15_xc10_qb)=0.3 v(xdut.xarr.xr15_xc11_qb)=0.3 v(xdut.xarr.xr15_xc12_qb)=0.3 v(xdut.xarr.xr15_xc13_qb)=0.3 v(xdut.xarr.xr15_xc14_qb)=0.3 v(xdut.xarr.xr15_xc15_qb)=0.3
 .ic v(xdut.xsa0.na)=0.3 v(xdut.xsa1.na)=0.3 v(xdut.xsa2.na)=0.3 v(xdut.xsa3.na)=0.3 v(xdut.xsa4.na)=0.3 v(xdut.xsa5.na)=0.3 v(xdut.xsa6.na)=0.3 v(xdut.xsa7.na)=0.3 v(xdut.xsa8.na)=0.3 v(xdut.xsa9.na)=0.3 v(xdut.xsa10.na)=0.3 v(xdut.xsa11.na)=0.3 v(xdut.xsa12.na)=0.3 v(xdut.xsa13.na)=0.3 v(xdut.xsa14.na)=0.3 v(xdut.xsa15.na)=0.3
