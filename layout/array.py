@@ -1,6 +1,8 @@
 """Draws the 16 x 16 bit-cell array with its SramVSS rails into build/gds/array.gds."""
 
+import atexit
 import os
+import shutil
 import sys
 import tempfile
 
@@ -12,6 +14,7 @@ sys.path = [entry for entry in sys.path if os.path.abspath(entry or ".") != HERE
 # The kit writes preprocessed PCell modules under $TMPDIR with fixed names,
 # so two builds at once need their own folder.
 os.environ["TMPDIR"] = tempfile.mkdtemp(prefix="array-pcell-")
+atexit.register(shutil.rmtree, os.environ["TMPDIR"], True)
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
