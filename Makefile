@@ -9,12 +9,12 @@ YOSYS ?= yosys
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_1p20V_25C
 
-.PHONY: all build function check test test-ctrl test-snm test-host test-macro test-window test-startup test-hold test-times test-sleep-choice test-write-margin sweeps clean
+.PHONY: all build function picture check test test-ctrl test-snm test-host test-macro test-window test-startup test-hold test-times test-sleep-choice test-write-margin sweeps clean
 
 all: function
 
-# controller synthesis check and the Icarus models that the benches load
-build: build/ctrl/synth.log build/host/wellsleep_host.vvp
+# controller synthesis check, the Icarus models that the benches load and the drawn array
+build: build/ctrl/synth.log build/host/wellsleep_host.vvp build/gds/array.gds
 
 build/ctrl/synth.log: rtl/wellsleep_ctrl.sv
 	@mkdir -p $(@D)
@@ -24,6 +24,15 @@ build/ctrl/synth.log: rtl/wellsleep_ctrl.sv
 build/host/wellsleep_host.vvp: rtl/wellsleep_ctrl.sv benches/host/wellsleep_host.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $^
+
+# the kit's PCells load only in the Python that has the klayout module
+build/gds/array.gds: layout/array.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) $< $@
+
+# pictures of the drawn array for the docs, rewrites doc/array.png and doc/array_cells.png
+picture: build/gds/array.gds
+	$(PYTHON_EXE) layout/picture.py $<
 
 # main function bench at the typical corner
 function: build
