@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Access time, wake time and active power of the wellsleep macro from a bench's waveforms."""
+"""Access time, wake time, active power and SramVSS of the wellsleep macro from a bench's waveforms."""
 
 import math
 import os
@@ -10,6 +10,7 @@ import numpy as np
 WAVES = "waves.txt"
 BITS = 16
 MIN_POWER_CYCLES = 4
+SRAMVSS = "xdut.sramvss"
 
 
 class WaveError(Exception):
@@ -163,10 +164,8 @@ def wake(waves):
     return worst
 
 
-def active_uw(waves):
-    """Average macro power over the whole cycles whose edges find mark high, in uW."""
-    half = supply_of(waves) / 2
-    require_done(waves, half)
+def marked_cycles(waves, half, least):
+    """Start and end of the whole cycles whose edges find mark high. Fewer than least of them fail."""
     time = waves["time"]
     edges, _ = clock_edges(waves, half)
     marked = [index for index, edge in enumerate(edges)
@@ -178,14 +177,35 @@ def active_uw(waves):
         raise WaveError("the marked cycles are not contiguous")
     if last >= len(edges):
         raise WaveError("no clock edge closes the last marked cycle")
-    if last - first < MIN_POWER_CYCLES:
-        raise WaveError(f"{last - first} marked cycles, fewer than {MIN_POWER_CYCLES}")
-    start, stop = edges[first], edges[last]
+    if last - first < least:
+        raise WaveError(f"{last - first} marked cycles, fewer than {least}")
+    return edges[first], edges[last]
+
+
+def window_of(time, value, start, stop):
+    """Points of value from start to stop, with both ends interpolated."""
     inside = (time > start) & (time < stop)
     window = np.concatenate(([start], time[inside], [stop]))
-    power = np.interp(window, time, waves["power"])
+    return window, np.interp(window, time, value)
+
+
+def active_uw(waves):
+    """Average macro power over the whole cycles whose edges find mark high, in uW."""
+    half = supply_of(waves) / 2
+    require_done(waves, half)
+    start, stop = marked_cycles(waves, half, MIN_POWER_CYCLES)
+    window, power = window_of(waves["time"], waves["power"], start, stop)
     energy = float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(window)))
     return energy / (stop - start) * 1e6
+
+
+def sramvss_peak_mv(waves):
+    """Greatest SramVSS over the whole cycles whose edges find mark high, in mV."""
+    half = supply_of(waves) / 2
+    require_done(waves, half)
+    start, stop = marked_cycles(waves, half, 1)
+    _, sramvss = window_of(waves["time"], waves[SRAMVSS], start, stop)
+    return float(np.max(sramvss)) * 1e3
 
 
 def main(arguments):
@@ -205,8 +225,12 @@ def main(arguments):
     common = ["time", "vdd", "clk", "done"]
     try:
         if mode == "read":
-            waves = read_waves(path, common + ["ce", "we", "mark"] + [f"q{bit}" for bit in range(BITS)])
-            print(f"access_ns = {access_ns(waves):.4f}")
+            waves = read_waves(path, common + ["ce", "we", "mark", SRAMVSS]
+                               + [f"q{bit}" for bit in range(BITS)])
+            access = access_ns(waves)
+            peak = sramvss_peak_mv(waves)
+            print(f"access_ns = {access:.4f}")
+            print(f"sramvss_peak_mv = {peak:.2f}")
         elif mode == "wake":
             waves = read_waves(path, common + ["ce", "we", "sleep", "cell"]
                                + [f"q{bit}" for bit in range(BITS)])
@@ -214,8 +238,11 @@ def main(arguments):
             print(f"wake_ns = {wake_ns:.4f}")
             print(f"cell_min_mv = {cell_mv:.1f}")
         else:
-            waves = read_waves(path, common + ["mark", "power"])
-            print(f"active_uw = {active_uw(waves):.2f}")
+            waves = read_waves(path, common + ["mark", "power", SRAMVSS])
+            power = active_uw(waves)
+            peak = sramvss_peak_mv(waves)
+            print(f"active_uw = {power:.2f}")
+            print(f"sramvss_peak_mv = {peak:.2f}")
     except WaveError as error:
         print(f"macro.py: {error}", file=sys.stderr)
         return 1

@@ -12,12 +12,12 @@
 * XSPICE parts would cut trtol to 1 for the whole deck, which doubles the
 * time points of the macro. The stepped supply ramp lets it stay at 7.
 set xtrtol=7
-save clk mark done vdd vdda i(vdd) i(vdda)
+save clk mark done vdd vdda i(vdd) i(vdda) v(xdut.sramvss)
 tran 10p 490n 0 5n uic
 let power = -(v(vdd) * i(vdd) + v(vdda) * i(vdda))
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(vdd) v(clk) v(mark) v(done) power
+wrdata waves.txt v(vdd) v(clk) v(mark) v(done) power v(xdut.sramvss)
 .endc
 
 .end

@@ -16,11 +16,11 @@
 * with the live reference mismatch sample 6 stopped in the ramp at 7 (time
 * step too small at 119 ns) and runs at 5.
 set xtrtol=5
-save clk ce we mark done vdd v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+save clk ce we mark done vdd v(xdut.sramvss) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 tran 10p 440n 0 5n uic
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(vdd) v(clk) v(ce) v(we) v(mark) v(done) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+wrdata waves.txt v(vdd) v(clk) v(ce) v(we) v(mark) v(done) v(xdut.sramvss) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc
 
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tests of the access, wake and power measurements in benches/macro.py."""
+"""Tests of the access, wake, power and SramVSS measurements in benches/macro.py."""
 
 import os
 import subprocess
@@ -85,17 +85,18 @@ class Bench:
         return path
 
 
-def reads_bench(first_access, second_access, first_marked=True, slow_bit=7):
+def reads_bench(first_access, second_access, first_marked=True, slow_bit=7, write_marked=False):
     """Two reads, at the edges of cycles 3 and 5, each toggling every bit.
 
     All bits but slow_bit settle 1.5 ns after the edge; slow_bit takes the given time.
+    write_marked marks the write between them too, as the read deck does.
     """
     bench = Bench(8)
     bench.word(1.0e-9, 0x5A3C)
     bench.access(2, write=True, mark=False)
     bench.access(3, write=False, mark=first_marked)
     bench.word(3 * PERIOD + 1.5e-9, 0xA5C3, slow_bit, 3 * PERIOD + first_access)
-    bench.access(4, write=True, mark=False)
+    bench.access(4, write=True, mark=write_marked)
     bench.access(5, write=False)
     bench.word(5 * PERIOD + 1.5e-9, 0x5A3C, slow_bit, 5 * PERIOD + second_access)
     return bench
@@ -155,10 +156,20 @@ class Access(unittest.TestCase):
             self.access(bench)
 
     def test_script_prints_nanoseconds(self):
-        reads_bench(2.6e-9, 3.3e-9).write(self.folder)
+        bench = reads_bench(2.6e-9, 3.3e-9, write_marked=True)
+        bench.analog(macro.SRAMVSS, sramvss_pulses({3: 0.021, 5: 0.027}))
+        bench.write(self.folder, scale={macro.SRAMVSS: 1.0})
         result = run_script("read", folder=self.folder)
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertAlmostEqual(figures(result)["access_ns"], 3.3, delta=TOLERANCE_NS)
+        found = figures(result)
+        self.assertAlmostEqual(found["access_ns"], 3.3, delta=TOLERANCE_NS)
+        self.assertAlmostEqual(found["sramvss_peak_mv"], 27, delta=0.1)
+
+    def test_script_without_sramvss_fails(self):
+        reads_bench(2.6e-9, 3.3e-9, write_marked=True).write(self.folder)
+        result = run_script("read", folder=self.folder)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout.strip(), "")
 
 
 def wake_bench(release_at, first_valid, dip, second=None):
@@ -273,10 +284,61 @@ class Power(unittest.TestCase):
             self.power(power_bench([2, 3, 5, 6, 7], 150e-6, 1e-3))
 
     def test_script_prints_microwatts(self):
-        power_bench([3, 4, 5, 6], 180e-6, 1e-3).write(self.folder, scale={"power": 1.0})
+        bench = power_bench([3, 4, 5, 6], 180e-6, 1e-3)
+        bench.analog(macro.SRAMVSS, sramvss_pulses({4: 0.035, 9: 0.080}))
+        bench.write(self.folder, scale={"power": 1.0, macro.SRAMVSS: 1.0})
         result = run_script("power", folder=self.folder)
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertAlmostEqual(figures(result)["active_uw"], 180, delta=1)
+        found = figures(result)
+        self.assertAlmostEqual(found["active_uw"], 180, delta=1)
+        self.assertAlmostEqual(found["sramvss_peak_mv"], 35, delta=0.1)
+
+
+def sramvss_pulses(peaks, base=0.002):
+    """SramVSS at base, with a triangle of the given height (V) 2 ns into each cycle."""
+    corners = [(0.0, base)]
+    for cycle in sorted(peaks):
+        rise = cycle * PERIOD + 1.5e-9
+        corners += [(rise, base), (rise + 0.5e-9, peaks[cycle]), (rise + 1.5e-9, base)]
+    return corners
+
+
+class SramvssPeak(unittest.TestCase):
+    """Marked cycles 3, 4 and 5 of a read bench, as the read deck marks them."""
+
+    def setUp(self):
+        self.scratch = tempfile.TemporaryDirectory()
+        self.folder = self.scratch.name
+
+    def tearDown(self):
+        self.scratch.cleanup()
+
+    def peak(self, peaks, marked=(3, 4, 5)):
+        bench = Bench(8)
+        bench.analog("mark", [(0.0, 0.0)])
+        for cycle in marked:
+            bench.step("mark", cycle * PERIOD - 1e-9, 1)
+            bench.step("mark", cycle * PERIOD + 1e-9, 0)
+        bench.analog(macro.SRAMVSS, sramvss_pulses(peaks))
+        path = bench.write(self.folder, scale={macro.SRAMVSS: 1.0})
+        return macro.sramvss_peak_mv(macro.read_waves(path, ["time"]))
+
+    def test_peak_in_millivolts(self):
+        self.assertAlmostEqual(self.peak({3: 0.012, 4: 0.031, 5: 0.018}), 31, delta=0.1)
+
+    def test_greatest_in_either_order(self):
+        self.assertAlmostEqual(self.peak({3: 0.040, 5: 0.020}), 40, delta=0.1)
+        self.assertAlmostEqual(self.peak({3: 0.020, 5: 0.040}), 40, delta=0.1)
+
+    def test_cycles_outside_the_marks_are_left_out(self):
+        self.assertAlmostEqual(self.peak({2: 0.090, 4: 0.026, 6: 0.070}), 26, delta=0.1)
+
+    def test_quiet_rail_gives_its_level(self):
+        self.assertAlmostEqual(self.peak({}), 2, delta=0.01)
+
+    def test_no_marked_cycle_fails(self):
+        with self.assertRaises(macro.WaveError):
+            self.peak({4: 0.026}, marked=())
 
 
 class BadInputs(unittest.TestCase):
@@ -305,6 +367,9 @@ class BadInputs(unittest.TestCase):
 
     def test_unfinished_host(self):
         self.assertFails(run_script("power", os.path.join(CASES, "unfinished_power.txt")))
+
+    def test_garbled_sramvss(self):
+        self.assertFails(run_script("power", os.path.join(CASES, "garbled_sramvss_power.txt")))
 
     def test_unknown_mode(self):
         self.assertFails(run_script("hold", os.path.join(CASES, "garbled_power.txt")))
