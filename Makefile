@@ -108,5 +108,58 @@ sweeps:
 	$(PYTHON) sweeps/sleep_choice.py
 	$(PYTHON) sweeps/write_margin.py
 
+.PHONY: test-records crossings mismatch
+test: test-records
+
+test-records:
+	$(PYTHON) -m unittest discover -s tests/records -v
+
+# Recorded campaigns outside CI. RECORDS holds the runs and JOBS is the number
+# of concurrent ngspice runs. A campaign can be narrowed on the command line to
+# try it, for example make crossings CROSSING_POINTS=ff_1p32V_70C:vdd=1.08
+# CROSSING_BENCHES=startup CROSSINGS_DOC=build/crossings.md. A failed run is
+# recorded and then fails the rule.
+RECORDS ?= build/records
+JOBS ?= 3
+
+# Function, hold and startup at the crossings of the supply and temperature
+# ranges that no corner covers, each a corner with one of the two moved. About
+# 30 minutes of ngspice CPU a point.
+CROSSING_POINTS := ff_1p32V_70C:vdd=1.08 ss_1p08V_0C:vdd=1.32 ss_1p08V_0C:temp=70 \
+	ff_1p32V_70C:temp=0 sf_1p08V_0C:vdd=1.32 fs_1p08V_70C:vdd=1.32
+CROSSING_BENCHES := function hold startup
+CROSSINGS_DOC := doc/crossings.md
+
+crossings: build
+	rm -rf $(RECORDS)/crossings
+	$(PYTHON) sweeps/records.py stamp $(RECORDS)/crossings "make crossings $(MAKEOVERRIDES)"
+	@for point in $(CROSSING_POINTS); do \
+	  corner=$${point%%:*}; at=$${point#*:}; call=$(RECORDS)/crossings/$$corner-$${at/=/-}; \
+	  echo "signoff sim $(CROSSING_BENCHES) at $$corner, $$at"; \
+	  signoff sim signoff/wellsleep.toml $(CROSSING_BENCHES) --corner $$corner --at $$at -j $(JOBS) \
+	    --out $$call > $$call.log 2>&1; \
+	  echo $$? > $$call.rc; \
+	done
+	$(PYTHON) sweeps/records.py crossings $(RECORDS)/crossings $(CROSSINGS_DOC)
+
+# Mismatch samples for the datasheet and the read at sf: sleep with 30 samples
+# at ff, startup with 30 at ff and sf, read with 10 at sf. About 3 hours of
+# ngspice CPU. SAMPLES overrides every row's count.
+MISMATCH_RUNS := sleep:ff_1p32V_70C startup:ff_1p32V_70C,sf_1p08V_0C read:sf_1p08V_0C
+MISMATCH_DOC := doc/mismatch.md
+SAMPLES ?=
+
+mismatch: build
+	rm -rf $(RECORDS)/mismatch
+	$(PYTHON) sweeps/records.py stamp $(RECORDS)/mismatch "make mismatch $(MAKEOVERRIDES)"
+	@for run in $(MISMATCH_RUNS); do \
+	  bench=$${run%%:*}; corners=$${run#*:}; call=$(RECORDS)/mismatch/$$bench-$${corners//,/-}; \
+	  echo "signoff sim $$bench at $$corners"; \
+	  signoff sim sweeps/mismatch.toml $$bench --corner $$corners -j $(JOBS) \
+	    $(if $(SAMPLES),--samples $(SAMPLES)) --out $$call > $$call.log 2>&1; \
+	  echo $$? > $$call.rc; \
+	done
+	$(PYTHON) sweeps/records.py mismatch $(RECORDS)/mismatch $(MISMATCH_DOC)
+
 clean:
 	rm -rf build spec
