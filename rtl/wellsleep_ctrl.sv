@@ -20,7 +20,10 @@
 // While it reads low the idle count keeps running but the state stays awake, which
 // keeps the macro out of sleep at power-up until its clamps hold. Once it reads high,
 // a count that has already passed idle_cycles puts the macro to sleep at the next
-// edge without a request.
+// edge without a request. If it falls while the macro sleeps, the generator has lost
+// its reference and the clamps no longer hold SramVSS, so the controller wakes the
+// macro as a request would, without performing an access, and keeps it awake until
+// bias_ok returns.
 //
 // rst_n clears the state, both counters, the synchroniser, sleep and ready at once,
 // so ready is low through reset and rises on the first falling edge after release.
@@ -89,7 +92,7 @@ module wellsleep_ctrl (
           idle_count <= idle_count + 8'd1;
         end
       end else if (state == ASLEEP) begin
-        if (req) begin
+        if (req || !bias_sync[1]) begin
           state      <= WAKING;
           wake_count <= 4'd1;
         end

@@ -103,7 +103,7 @@ module wellsleep_ctrl_tb;
         end
       end
     end else if (m_mode == M_ASLEEP) begin
-      if (req) begin
+      if (req || !bias_seen) begin
         m_mode = M_WAKING;
         m_since_release = 1;
       end
@@ -343,6 +343,39 @@ module wellsleep_ctrl_tb;
     if (!sleep)
       fail("not asleep three edges after bias_ok rose");
     wake_and_time(4'd4, 5.0);
+
+    // bias_ok falling while asleep wakes the macro with no request, ready follows
+    // wake_cycles later, and the macro stays awake until bias_ok is back
+    wake_cycles = 4'd2;
+    idle_cycles = 8'd1;
+    request(1'b1, 4'd5, 16'h5a5a);
+    check_sleep_edge(1);
+    idle(20);
+    if (!sleep)
+      fail("not asleep before bias_ok fell");
+    bias_ok = 1'b0;
+    count_before = accesses;
+    repeat (2) cycle();
+    if (!sleep)
+      fail("bias_ok loss seen without synchronisation");
+    cycle();
+    if (sleep)
+      fail("still asleep three edges after bias_ok fell");
+    if (ready)
+      fail("ready before wake_cycles edges after a bias_ok wake");
+    cycle();
+    if (!ready)
+      fail("not ready wake_cycles edges after a bias_ok wake");
+    idle(50);
+    if (sleep)
+      fail("asleep again while bias_ok is low");
+    if (accesses != count_before)
+      fail("a bias_ok wake performed an access");
+    bias_ok = 1'b1;
+    idle(3);
+    if (!sleep)
+      fail("not asleep three edges after bias_ok returned");
+    wake_and_time(4'd5, 15.0);
 
     // reset in the middle of a write, with the next write request held through it
     idle_cycles = 8'd0;
