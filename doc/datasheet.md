@@ -159,6 +159,25 @@ Not simulated:
 - a raised SramVSS during the access (the footer lets it rise a little while a row is open),
 - mismatch in the write driver, which was run with nominal models only.
 
+## Drawn array
+
+![The drawn array, 62.0 x 43.2 um](array.png)
+
+The array and its SramVSS rail are drawn by `layout/array.py` from the kit's sg13_lv nmos and pmos PCells under the ordinary logic rules, and `make` writes the GDS to build/gds/array.gds. The bit cell is 2.80 x 2.40 um (6.72 um2) and is drawn once. Cells alternate in x so that neighbours share their edge contacts, and odd rows are mirrored in y, so each pair of rows shares one n-well with its vdda rail (Metal1) and one SramVSS rail (Metal1). Bitlines run vertically on Metal2 and wordlines horizontally on Metal3, with a short poly wordline between the two access gates of each cell.
+
+![Four bit cells](array_cells.png)
+
+A ring of dummy cells surrounds the array, and a dummy column stands on each side of the middle tap column, so every cell sees the same neighbours. Every terminal of a dummy sits on the rail it shares (its NMOS on SramVSS, its PMOS on vdda), so the dummies leak nothing through their channels and LVS drops them. Three tap columns (both ends and the middle) hold a substrate tap on every NMOS strip and a well tap on every vdda rail. The middle column is needed because taps at the ends alone would leave the centre cells more than 20 um from a tie. SramVSS is strapped on Metal2 in the two end tap columns, with a via on every rail, so each rail is fed from both ends.
+
+| Figure | Value | Run |
+|---|---|---|
+| array size | 62.00 x 43.20 um, 2755.9 um2 | `signoff run signoff/array.toml`, extracted |
+| wiring capacitance | 1043 fF in all; bl 10.1 fF, blb 13.8 fF, wordline about 22 fF | the same |
+| devices | 1536 matched, 624 shorted dummies dropped | the same |
+| array leakage into SramVSS, 0.54 V across the cells, ff, 1.32 V, 70 C | 20.4 nA (limit 75 nA, the array's share of the sleep budget) | the same, bench `leakage` |
+
+blb carries more than bl because the Metal2 wire of the cell's qb node runs beside it. Every macro bench that holds the array (read, wake, function, power, sleep and start-up) simulates this extracted netlist. The other blocks are still schematic, with estimated wire loads.
+
 ## Retention window
 
 ![Retention window of the bit cell](window.png)
