@@ -97,3 +97,15 @@ With the live reference landed, the headroom deck of `make sweeps`, which releas
 
 ## Read mismatch sample stopped in the supply ramp
 With the live reference landed, mismatch sample 6 of the read bench at ss stopped 119 ns into the supply ramp with a time step too small (trtol 7 for the XSPICE parts), while the nominal run and the other nine samples read both patterns with no bit error. A maximum step of 2 ns stopped at the same point. trtol 5 and 6 both ran it through, and the read deck now uses 5: all eleven runs at ss then passed, with access_ns 3.2035 ns nominal.
+
+## Layout script shadowed a standard module
+The first build of the array crashed while the kit registered its PCells, with a `NoneType` error. The script is named `array.py`, which hides Python's `array` module, and psutil imports that module during the registration, so the script imported itself. It now drops its own folder from `sys.path` before the kit's import.
+
+## First DRC of the array
+The first drawn array failed four rule families. M1.c1 and V1.c1 (end-of-line enclosures) and M1.d (Metal1 area) failed at the wordline contact and via stack, and were cleared by raising the NMOS row by 60 nm into slack in the middle of the cell and reshaping the pad. M1.d also failed at the bitline pads, which are now 0.36 um wide. Gat.a (0.11 um width on a diagonal) came from the poly strip that joins the pull-down and pull-up gates, drawn offset from the pull-down gate; it is now aligned with it.
+
+## Dummy pull-ups not dropped by LVS
+LVS of the first array with its dummy ring counted 513 PMOS in the layout against 512 in the schematic. The dummy pull-ups had their gates on SramVSS through the cell's inverter poly while drain and source sat on vdda, so they were not shorted devices and LVS kept them. The dummy's inverter poly is now cut. Its pull-down gates reach SramVSS through the local wordline poly, and its pull-up gates have their own contacts to vdda.
+
+## Power-up states lost on the extracted array
+The first wake run on the extracted array ran for 338 s and was then voided, with "IC on non-existent node" 256 times. signoff rewrites hierarchical probe names at the deck's own level (`xarr.xr0.xc0.q` becomes `xarr.xr0_xc0_q`) but not below the macro's instance, where the harness sets the cells' power-up states (`xdut.xarr...`). The harness now names those nets as the extracted array does, so the macro benches that use it no longer run against the schematic array with `--schematic`.
