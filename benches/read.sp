@@ -5,9 +5,10 @@
 .model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/host/wellsleep_host.vvp" "+read"] delay={clock_to_q}
 
 * KLU cuts the busy cycles' time by a fifth on this 3000-device matrix.
-* The project's reltol stays, because the default moved access_ns at ss from
-* 3.209 to 3.332 ns.
-.option klu
+* reltol 3e-4 takes a third fewer iterations than the project's 1e-4 on the
+* extracted array and reads access_ns at ss 25 ps later (3.2395 against
+* 3.2145 ns), the slow side. The default 1e-3 moved it by 0.12 ns.
+.option klu reltol=3e-4
 
 .control
 * XSPICE parts would cut trtol to 1 for the whole deck, which doubles the
