@@ -106,7 +106,7 @@ The off pull-up carries the same 67 pA in both schemes. This 0.5 um device shows
 
 At ss and sf the two schemes are within 8% of each other. At 0 C the channel currents of the off devices are a few femtoamperes, and most of the cell's current is the gate leakage of its two on devices (checked at ss). That leakage depends only on the voltage across the cell, so it is the same in both schemes. No row is judged at those corners, and the array draws under 0.6 nA there.
 
-N-sleep also suits the footer, which must carry a row's read current with SramVSS below 40 mV at ss. An NFET gives about 2.4 times the drive of a PFET of the same width (480 against 203 uA/um for 10 x 0.13 um devices at tt, 1.2 V, from one operating point of the kit's models, run outside `make sweeps`).
+N-sleep also suits the footer, which must carry a row's read current with SramVSS below 40 mV at ss. The read bench at ss with nominal models sees at most 22 mV on the extracted array (`signoff sim signoff/wellsleep.toml read --corner ss_1p08V_0C --samples 0`, 2026-12-23). An NFET gives about 2.4 times the drive of a PFET of the same width (480 against 203 uA/um for 10 x 0.13 um devices at tt, 1.2 V, from one operating point of the kit's models, run outside `make sweeps`).
 
 ## Headroom of the replica stacks at slow and cold
 
