@@ -8,7 +8,10 @@
 * reltol 3e-4 takes a third fewer iterations than the project's 1e-4 on the
 * extracted array and reads access_ns at ss 25 ps later (3.2395 against
 * 3.2145 ns), the slow side. The default 1e-3 moved it by 0.12 ns.
-.option klu reltol=3e-4
+* Trapezoidal integration takes another fifth fewer time points than the
+* project's gear and reads 3.2329 ns at ss, with all eleven runs at ss
+* reading every bit.
+.option klu reltol=3e-4 method=trap
 
 .control
 * XSPICE parts would cut trtol to 1 for the whole deck, which doubles the
