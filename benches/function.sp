@@ -10,6 +10,8 @@
 * At 1e-3 the generator's start-up stopped the run with a time step too small
 * (ff and sf, and tt with trtol 3), because the self-cascode's inner nodes
 * move by most of a volt in a few steps when the start node releases.
+* Trapezoidal integration, which saves the read bench a fifth, stopped here at
+* tt in the first write cycles with a time step too small.
 .option klu reltol=3e-4
 
 .control
