@@ -127,7 +127,9 @@ test-records:
 # of concurrent ngspice runs. A campaign can be narrowed on the command line to
 # try it, for example make crossings CROSSING_POINTS=ff_1p32V_70C:vdd=1.08
 # CROSSING_BENCHES=startup CROSSINGS_DOC=build/crossings.md. A failed run is
-# recorded and then fails the rule.
+# recorded and then fails the rule. Each signoff call keeps its own folder and
+# stamp, and a rule replaces only the calls that it makes, so a document can
+# gather the runs of separate make calls into one RECORDS folder.
 RECORDS ?= build/records
 JOBS ?= 3
 
@@ -140,10 +142,10 @@ CROSSING_BENCHES := function hold startup
 CROSSINGS_DOC := doc/crossings.md
 
 crossings: build
-	rm -rf $(RECORDS)/crossings
-	$(PYTHON) sweeps/records.py stamp $(RECORDS)/crossings "make crossings $(MAKEOVERRIDES)"
-	@for point in $(CROSSING_POINTS); do \
-	  corner=$${point%%:*}; at=$${point#*:}; call=$(RECORDS)/crossings/$$corner-$${at/=/-}; \
+	@benches="$(CROSSING_BENCHES)"; for point in $(CROSSING_POINTS); do \
+	  corner=$${point%%:*}; at=$${point#*:}; name=$$corner-$${at/=/-}-$${benches// /-}; \
+	  call=$(RECORDS)/crossings/$$name; rm -rf $$call $$call.log $$call.rc $$call.stamp; \
+	  $(PYTHON) sweeps/records.py stamp $(RECORDS)/crossings "make crossings $(MAKEOVERRIDES)" $$name || exit 2; \
 	  echo "signoff sim $(CROSSING_BENCHES) at $$corner, $$at"; \
 	  signoff sim signoff/wellsleep.toml $(CROSSING_BENCHES) --corner $$corner --at $$at -j $(JOBS) \
 	    --out $$call > $$call.log 2>&1; \
@@ -159,10 +161,10 @@ MISMATCH_DOC := doc/mismatch.md
 SAMPLES ?=
 
 mismatch: build
-	rm -rf $(RECORDS)/mismatch
-	$(PYTHON) sweeps/records.py stamp $(RECORDS)/mismatch "make mismatch $(MAKEOVERRIDES)"
 	@for run in $(MISMATCH_RUNS); do \
-	  bench=$${run%%:*}; corners=$${run#*:}; call=$(RECORDS)/mismatch/$$bench-$${corners//,/-}; \
+	  bench=$${run%%:*}; corners=$${run#*:}; name=$$bench-$${corners//,/-}; \
+	  call=$(RECORDS)/mismatch/$$name; rm -rf $$call $$call.log $$call.rc $$call.stamp; \
+	  $(PYTHON) sweeps/records.py stamp $(RECORDS)/mismatch "make mismatch $(MAKEOVERRIDES)" $$name || exit 2; \
 	  echo "signoff sim $$bench at $$corners"; \
 	  signoff sim sweeps/mismatch.toml $$bench --corner $$corners -j $(JOBS) \
 	    $(if $(SAMPLES),--samples $(SAMPLES)) --out $$call > $$call.log 2>&1; \

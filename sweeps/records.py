@@ -10,6 +10,7 @@ import subprocess
 import sys
 
 STAMP = "stamp.txt"
+CALL_STAMP = ".stamp"
 STAMP_KEYS = ("command", "date", "commit", "changed")
 
 # One figure a line, as ngspice's print and the post scripts write it
@@ -78,8 +79,8 @@ def read_lines(path):
         return None
 
 
-def write_stamp(folder, command):
-    """Commit, date and command of a campaign, written before its first run."""
+def write_stamp(path, command):
+    """Commit, date and command of a campaign or of one call, written before its first run."""
     try:
         commit = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True,
                                 check=True).stdout.strip()
@@ -89,18 +90,18 @@ def write_stamp(folder, command):
         raise RecordError(f"git: {error}")
     changed = [line[3:] for line in status if line.strip()]
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, STAMP), "w") as handle:
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    with open(path, "w") as handle:
         handle.write(f"command = {command}\n")
         handle.write(f"date = {date}\n")
         handle.write(f"commit = {commit}\n")
         handle.write(f"changed = {' '.join(changed) if changed else 'none'}\n")
 
 
-def read_stamp(folder):
-    lines = read_lines(os.path.join(folder, STAMP))
+def read_stamp(folder, name=STAMP):
+    lines = read_lines(os.path.join(folder, name))
     if lines is None:
-        raise RecordError(f"{folder}: no {STAMP}")
+        raise RecordError(f"{folder}: no {name}")
     stamp = {}
     for line in lines:
         key, _, value = line.partition(" = ")
@@ -108,9 +109,9 @@ def read_stamp(folder):
             stamp[key] = value.strip()
     missing = [key for key in STAMP_KEYS if key not in stamp]
     if missing:
-        raise RecordError(f"{folder}/{STAMP}: no {', '.join(missing)}")
+        raise RecordError(f"{folder}/{name}: no {', '.join(missing)}")
     if not re.fullmatch(r"[0-9a-f]{40}", stamp["commit"]):
-        raise RecordError(f"{folder}/{STAMP}: commit is not a git hash")
+        raise RecordError(f"{folder}/{name}: commit is not a git hash")
     return stamp
 
 
@@ -175,15 +176,26 @@ def read_run(folder, bench):
     return run
 
 
-def read_call(call):
-    """Every run of one signoff sim call, its row lines, its exit status and its own failure."""
+def call_stamp(call, campaign):
+    """The call's own stamp, which a rerun of the rule writes beside it, or else the campaign's."""
+    folder, name = os.path.split(call)
+    if os.path.exists(f"{call}{CALL_STAMP}"):
+        return read_stamp(folder, name + CALL_STAMP)
+    if campaign is None:
+        raise RecordError(f"{call}: no {name}{CALL_STAMP} and no {STAMP} in {folder}")
+    return campaign
+
+
+def read_call(call, campaign=None):
+    """Every run of one signoff sim call, its stamp, row lines, exit status and own failure."""
     status = read_lines(call + ".rc")
     if not status or number(status[0]) is None:
         raise RecordError(f"{call}.rc: signoff's exit status is missing or garbled")
     output = read_lines(call + ".log")
     if output is None:
         raise RecordError(f"{call}.log: signoff's output is missing")
-    result = {"name": os.path.basename(call), "runs": [], "status": int(number(status[0])),
+    result = {"name": os.path.basename(call), "stamp": call_stamp(call, campaign), "runs": [],
+              "status": int(number(status[0])),
               "rows": [line.strip() for line in output if line.startswith("row ")],
               "view": None, "failure": None}
 
@@ -250,21 +262,39 @@ def table(header, rows):
     return lines
 
 
-def render(kind, stamp, calls, csv_name, generator):
+def made_by(calls):
+    """Who made the runs, as a sentence and, for several make calls, a table."""
+    stamps = []
+    for call in calls:
+        if call["stamp"] not in stamps:
+            stamps.append(call["stamp"])
+    if len(stamps) == 1:
+        stamp = stamps[0]
+        changed = "" if stamp["changed"] == "none" else f" (with uncommitted changes to {stamp['changed']})"
+        return (f"The runs were made by `{stamp['command']}` on {stamp['date']} at commit "
+                f"{stamp['commit'][:10]}{changed}"), []
+    rows = [[f"`{call['name']}`", f"`{call['stamp']['command']}`", call["stamp"]["date"],
+             call["stamp"]["commit"][:10], call["stamp"]["changed"]] for call in calls]
+    return (f"The runs were made by {len(stamps)} separate calls of the make rule, whose commands, "
+            f"dates and commits are listed under Calls",
+            ["## Calls", ""] + table(["Call", "Command", "Date", "Commit", "Uncommitted changes"], rows) + [""])
+
+
+def render(kind, calls, csv_name, generator):
     title, intro = TEXT[kind]
     views = sorted({call["view"] for call in calls if call["view"]})
     failed = [run for call in calls for run in call["runs"] if run["failed"]]
     broken = [call for call in calls if call["failure"]]
     lines = [f"<!-- generated by {generator} -->", "", f"# {title}", "", intro, ""]
-    changed = "" if stamp["changed"] == "none" else f" (with uncommitted changes to {stamp['changed']})"
     view = f"with the array as {' and '.join(views)}" if views else "with no run of the array"
-    lines += [f"The runs were made by `{stamp['command']}` on {stamp['date']} at commit "
-              f"{stamp['commit'][:10]}{changed}, {view}. "
+    sentence, calls_table = made_by(calls)
+    lines += [f"{sentence}, {view}. "
               f"Each run is one thread of ngspice, and each mismatch sample has a fixed seed. "
               f"The campaign made {counted(sum(len(c['runs']) for c in calls), 'run')}, of which "
               f"{len(failed)} failed, and {len(broken)} of its {counted(len(calls), 'call')} of "
               f"`signoff sim` made no run. "
               f"Every figure of every run is in {csv_name}.", ""]
+    lines += calls_table
 
     lines += ["## Summary", ""]
     summary = []
@@ -340,14 +370,18 @@ def write_csv(path, calls, generator):
 
 
 def gather(kind, folder, output):
-    stamp = read_stamp(folder)
+    campaign = read_stamp(folder) if os.path.exists(os.path.join(folder, STAMP)) else None
     calls = sorted(os.path.join(folder, name[:-3]) for name in os.listdir(folder) if name.endswith(".rc"))
     if not calls:
         raise RecordError(f"{folder}: no signoff call")
-    calls = [read_call(call) for call in calls]
+    calls = [read_call(call, campaign) for call in calls]
     csv_path = os.path.splitext(output)[0] + ".csv"
-    generator = f"python3 sweeps/records.py {kind} from the runs of {stamp['command']}"
-    document = render(kind, stamp, calls, os.path.basename(csv_path), generator)
+    commands = []
+    for call in calls:
+        if call["stamp"]["command"] not in commands:
+            commands.append(call["stamp"]["command"])
+    generator = f"python3 sweeps/records.py {kind} from the runs of {' and '.join(commands)}"
+    document = render(kind, calls, os.path.basename(csv_path), generator)
     write_csv(csv_path, calls, generator)
     with open(output, "w") as handle:
         handle.write(document)
@@ -356,15 +390,17 @@ def gather(kind, folder, output):
 
 
 def main(arguments):
-    if len(arguments) == 3 and arguments[0] == "stamp":
+    if len(arguments) in (3, 4) and arguments[0] == "stamp":
+        target = (os.path.join(arguments[1], arguments[3] + CALL_STAMP) if len(arguments) == 4
+                  else os.path.join(arguments[1], STAMP))
         try:
-            write_stamp(arguments[1], arguments[2])
+            write_stamp(target, arguments[2])
         except RecordError as error:
             print(f"records.py: {error}", file=sys.stderr)
             return 2
         return 0
     if len(arguments) != 3 or arguments[0] not in TEXT:
-        print("usage: records.py stamp FOLDER COMMAND | records.py crossings|mismatch FOLDER OUTPUT",
+        print("usage: records.py stamp FOLDER COMMAND [CALL] | records.py crossings|mismatch FOLDER OUTPUT",
               file=sys.stderr)
         return 2
     kind, folder, output = arguments

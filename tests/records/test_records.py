@@ -54,6 +54,9 @@ class Campaign:
         if post is not None:
             self.write(f"{folder}/post.log", post)
 
+    def stamp_call(self, name, command, date="2026-12-24 09:00 UTC"):
+        self.write(f"{name}.stamp", STAMP.replace("make crossings", command).replace("2026-12-23 10:00 UTC", date))
+
     def hold_point(self, call, margins, corner="ss_1p08V_0C_vdd_1.32"):
         """Nominal hold run with the first margin, then one sample for each of the others."""
         self.call(call, "row hold_snm, met on the schematic: 80 mV (at least 50)\n")
@@ -154,6 +157,54 @@ class Gather(unittest.TestCase):
         self.assertIn("| ff, 1.08 V, 70 C | function | bit_errors | 2 |", document)
 
 
+class SeparateCalls(unittest.TestCase):
+    def setUp(self):
+        self.scratch = tempfile.TemporaryDirectory()
+        self.folder = self.scratch.name
+
+    def tearDown(self):
+        self.scratch.cleanup()
+
+    def test_calls_of_two_make_runs(self):
+        campaign = Campaign(self.folder, stamp=None)
+        campaign.stamp_call("read-sf_1p08V_0C", "make mismatch MISMATCH_RUNS=read:sf_1p08V_0C")
+        campaign.call("read-sf_1p08V_0C")
+        campaign.run("read-sf_1p08V_0C", "read", "sf_1p08V_0C", point=("sf", 1.08, 0),
+                     log="bit_errors = 0\naccess_ns = 2.7\nsramvss_peak_mv = 24\n")
+        campaign.stamp_call("sleep-ff_1p32V_70C", "make mismatch MISMATCH_RUNS=sleep:ff_1p32V_70C",
+                            date="2026-12-28 14:00 UTC")
+        campaign.call("sleep-ff_1p32V_70C")
+        campaign.run("sleep-ff_1p32V_70C", "sleep", "ff_1p32V_70C", point=("ff", 1.32, 70),
+                     log="current_na = 31\nsramvss_v = 0.78\n")
+        result, document = gather(self.folder, "mismatch")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("made by 2 separate calls of the make rule", document)
+        self.assertIn("| `read-sf_1p08V_0C` | `make mismatch MISMATCH_RUNS=read:sf_1p08V_0C` | "
+                      "2026-12-24 09:00 UTC |", document)
+        self.assertIn("| `sleep-ff_1p32V_70C` | `make mismatch MISMATCH_RUNS=sleep:ff_1p32V_70C` | "
+                      "2026-12-28 14:00 UTC |", document)
+        self.assertIn("| sf, 1.08 V, 0 C | read | access_ns | 2.7 |", document)
+        self.assertIn("| ff, 1.32 V, 70 C | sleep | current_na | 31 |", document)
+
+    def test_call_stamp_before_campaign_stamp(self):
+        campaign = Campaign(self.folder)
+        campaign.hold_point("old", [95.0, 100.0])
+        campaign.hold_point("new", [96.0, 101.0])
+        campaign.stamp_call("new", "make crossings CROSSING_BENCHES=hold")
+        _, document = gather(self.folder)
+        self.assertIn("| `old` | `make crossings` | 2026-12-23 10:00 UTC |", document)
+        self.assertIn("| `new` | `make crossings CROSSING_BENCHES=hold` | 2026-12-24 09:00 UTC |", document)
+
+    def test_one_stamp_for_every_call_keeps_the_sentence(self):
+        campaign = Campaign(self.folder, stamp=None)
+        for name in ("first", "second"):
+            campaign.hold_point(name, [95.0, 100.0])
+            campaign.stamp_call(name, "make crossings")
+        _, document = gather(self.folder)
+        self.assertIn("The runs were made by `make crossings` on 2026-12-24 09:00 UTC", document)
+        self.assertNotIn("## Calls", document)
+
+
 class Failures(unittest.TestCase):
     def setUp(self):
         self.scratch = tempfile.TemporaryDirectory()
@@ -225,6 +276,13 @@ class BadCampaigns(unittest.TestCase):
         Campaign(self.folder, stamp=None).hold_point("point", [95.0, 100.0])
         self.assertRefused()
 
+    def test_one_call_without_stamp(self):
+        campaign = Campaign(self.folder, stamp=None)
+        campaign.hold_point("stamped", [95.0, 100.0])
+        campaign.stamp_call("stamped", "make crossings")
+        campaign.hold_point("bare", [95.0, 100.0])
+        self.assertRefused()
+
     def test_garbled_commit(self):
         Campaign(self.folder, stamp=STAMP.replace(COMMIT, "5fa13b1")).hold_point("point", [95.0])
         self.assertRefused()
@@ -275,6 +333,15 @@ class Stamp(unittest.TestCase):
             stamp = records.read_stamp(target)
             self.assertEqual(stamp["command"], "make mismatch")
             self.assertRegex(stamp["commit"], r"^[0-9a-f]{40}$")
+
+    def test_call_stamp_reads_back(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = subprocess.run([sys.executable, SCRIPT, "stamp", folder, "make mismatch", "read-sf_1p08V_0C"],
+                                    capture_output=True, text=True, cwd=ROOT)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertFalse(os.path.exists(os.path.join(folder, "stamp.txt")))
+            stamp = records.read_stamp(folder, "read-sf_1p08V_0C.stamp")
+            self.assertEqual(stamp["command"], "make mismatch")
 
 
 if __name__ == "__main__":
