@@ -116,13 +116,19 @@ def read_stamp(folder, name=STAMP):
 
 
 def array_view(call):
-    """How the array was simulated in one signoff call, from the netlists that it wrote."""
+    """How the array was simulated in one signoff call, from the netlists that it wrote.
+
+    None for a call whose benches hold no array (the hold bench loads the
+    generator with its own load cells).
+    """
     folder = os.path.join(call, "netlists")
     try:
         names = [name for name in os.listdir(folder) if name.startswith("array.")]
     except OSError:
         raise RecordError(f"{call}: no netlists folder")
-    if len(names) != 1:
+    if not names:
+        return None
+    if len(names) > 1:
         raise RecordError(f"{call}: expected one array netlist, found {len(names)}")
     view = names[0].split(".")[1]
     return "schematic" if view == "schematic" else f"extracted ({names[0]})"
@@ -263,20 +269,26 @@ def table(header, rows):
 
 
 def made_by(calls):
-    """Who made the runs, as a sentence and, for several make calls, a table."""
-    stamps = []
+    """Who made the runs, as a sentence and, for several make commands, a table.
+
+    A make rule stamps each of its signoff calls as it starts it, so the calls
+    of one make command share command, commit and changes and differ in date.
+    """
+    commands = []
     for call in calls:
-        if call["stamp"] not in stamps:
-            stamps.append(call["stamp"])
-    if len(stamps) == 1:
-        stamp = stamps[0]
-        changed = "" if stamp["changed"] == "none" else f" (with uncommitted changes to {stamp['changed']})"
-        return (f"The runs were made by `{stamp['command']}` on {stamp['date']} at commit "
-                f"{stamp['commit'][:10]}{changed}"), []
+        key = (call["stamp"]["command"], call["stamp"]["commit"], call["stamp"]["changed"])
+        if key not in commands:
+            commands.append(key)
+    if len(commands) == 1:
+        command, commit, changed = commands[0]
+        dates = sorted({call["stamp"]["date"] for call in calls})
+        when = f"on {dates[0]}" if len(dates) == 1 else f"in {len(calls)} calls from {dates[0]} to {dates[-1]}"
+        changes = "" if changed == "none" else f" (with uncommitted changes to {changed})"
+        return f"The runs were made by `{command}` {when} at commit {commit[:10]}{changes}", []
     rows = [[f"`{call['name']}`", f"`{call['stamp']['command']}`", call["stamp"]["date"],
              call["stamp"]["commit"][:10], call["stamp"]["changed"]] for call in calls]
-    return (f"The runs were made by {len(stamps)} separate calls of the make rule, whose commands, "
-            f"dates and commits are listed under Calls",
+    return (f"The runs were made by {len(commands)} make commands, whose signoff calls are listed "
+            f"under Calls with their dates and commits",
             ["## Calls", ""] + table(["Call", "Command", "Date", "Commit", "Uncommitted changes"], rows) + [""])
 
 

@@ -147,6 +147,14 @@ class Gather(unittest.TestCase):
         _, document = gather(self.folder)
         self.assertIn("with the array as extracted (array.c.spice)", document)
 
+    def test_call_without_the_array(self):
+        self.campaign.call("point", array=None)
+        self.campaign.write("point/netlists/biasgen.schematic.spice", "")
+        self.campaign.run("point", "hold", "ff_1p32V_70C", log=case("hold_run.log"), post="snm_mv = 150\n")
+        result, document = gather(self.folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("with no run of the array", document)
+
     def test_host_lines_are_listed_and_bit_errors_kept(self):
         self.campaign.call("point")
         self.campaign.run("point", "function", "ff_1p32V_70C_vdd_1.08", point=("ff", 1.08, 70),
@@ -178,7 +186,7 @@ class SeparateCalls(unittest.TestCase):
                      log="current_na = 31\nsramvss_v = 0.78\n")
         result, document = gather(self.folder, "mismatch")
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertIn("made by 2 separate calls of the make rule", document)
+        self.assertIn("made by 2 make commands", document)
         self.assertIn("| `read-sf_1p08V_0C` | `make mismatch MISMATCH_RUNS=read:sf_1p08V_0C` | "
                       "2026-12-24 09:00 UTC |", document)
         self.assertIn("| `sleep-ff_1p32V_70C` | `make mismatch MISMATCH_RUNS=sleep:ff_1p32V_70C` | "
@@ -194,6 +202,16 @@ class SeparateCalls(unittest.TestCase):
         _, document = gather(self.folder)
         self.assertIn("| `old` | `make crossings` | 2026-12-23 10:00 UTC |", document)
         self.assertIn("| `new` | `make crossings CROSSING_BENCHES=hold` | 2026-12-24 09:00 UTC |", document)
+
+    def test_calls_of_one_make_command(self):
+        campaign = Campaign(self.folder, stamp=None)
+        for name, date in (("first", "2026-12-24 09:00 UTC"), ("second", "2026-12-24 09:04 UTC")):
+            campaign.hold_point(name, [95.0, 100.0])
+            campaign.stamp_call(name, "make crossings", date=date)
+        _, document = gather(self.folder)
+        self.assertIn("The runs were made by `make crossings` in 2 calls from 2026-12-24 09:00 UTC to "
+                      "2026-12-24 09:04 UTC at commit 0123456789", document)
+        self.assertNotIn("## Calls", document)
 
     def test_one_stamp_for_every_call_keeps_the_sentence(self):
         campaign = Campaign(self.folder, stamp=None)
