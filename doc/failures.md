@@ -111,4 +111,4 @@ LVS of the first array with its dummy ring counted 513 PMOS in the layout agains
 The first wake run on the extracted array ran for 338 s and was then voided, with "IC on non-existent node" 256 times. signoff rewrites hierarchical probe names at the deck's own level (`xarr.xr0.xc0.q` becomes `xarr.xr0_xc0_q`) but not below the macro's instance, where the harness sets the cells' power-up states (`xdut.xarr...`). The harness now names those nets as the extracted array does, so the macro benches that use it no longer run against the schematic array with `--schematic`.
 
 ## Function bench stopped at clock edges at the 1.32 V crossings
-On main's design the function bench stopped with "Timestep too small" at four of the six crossing points (ss and sf at 1.32 V and 0 C after 355 and 455 ns, fs at 1.32 V and 70 C after 1.243 ms, ff at 1.32 V and 0 C after 2.115 ms). Scratch copies of the deck reproduce the ss stop at 355.22 ns and the fs stop at 1.24287 ms. Neither is at the generator's start release. At ss the generator has not released yet and moves by millivolts, at fs it released within the first microsecond, and in both cases the macro has settled and the last accepted point is exactly an edge of the harness's XSPICE clock gate. The next step fails Newton iteration at every size down to delmin, with no trouble node named. Raising abstol or gmin to 1e-12, itl4 to 100, cutting tmax to 1 us, setting minbreak, gating the dwell monitor and saving every vector all left the ss stop where it was. Moving the clock edges by 1 ps a half period, or XSPICE trtol 5 instead of 7, let it pass 355 ns, but with trtol 5 the full run stopped at the next such edge (643.4 ns), so neither is a fix. Not fixed: the device or code model that refuses to converge after the edge is not found yet, and the crossing runs of the function bench wait for it. The runs and decks are in /work/runs/b (findings.md).
+On main's design the function bench stopped with "Timestep too small" at four of the six crossing points (ss and sf at 1.32 V and 0 C after 355 and 455 ns, fs at 1.32 V and 70 C after 1.243 ms, ff at 1.32 V and 0 C after 2.115 ms). Scratch copies of the deck reproduce the ss stop at 355.22 ns and the fs stop at 1.24287 ms. Neither is at the generator's start release. At ss the generator has not released yet and moves by millivolts, at fs it released within the first microsecond, and in both cases the macro has settled and the last accepted point is exactly an edge of the harness's XSPICE clock gate. The next step fails Newton iteration at every size down to delmin, with no trouble node named. Raising abstol or gmin to 1e-12, itl4 to 100, cutting tmax to 1 us, setting minbreak, gating the dwell monitor and saving every vector all left the ss stop where it was. Moving the clock edges by 1 ps a half period, or XSPICE trtol 5 instead of 7, let it pass 355 ns. With trtol 5 the full runs at fs (1.32 V, 70 C) and ff (1.32 V, 0 C) passed with no bit error, but the one at ss stopped at a later edge (643.4 ns), so neither change is a fix. The gen branch's working-tree generator stopped the same way at ff, 1.32 V, 70 C (1.0796 ms, on a clock-gate edge with the generator at rest), so the cause is in the bench's mixed event and analog solution rather than in either generator. Not fixed: the device or code model that refuses to converge after the edge is not found yet, and the crossing runs of the function bench wait for it. The runs and decks are in /work/runs/b (findings.md).
