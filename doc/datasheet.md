@@ -186,7 +186,7 @@ The plot shows one cell's sleep leakage by path and its hold margin against the 
 
 ## What was simulated
 
-Everything here comes from the schematic. The array is not drawn yet, so no figure includes extracted parasitics. The leakage and headroom sweeps use nominal models (no mismatch) at the five signoff corners (tt 1.2 V 25 C, ss 1.08 V 0 C, ff 1.32 V 70 C, sf 1.08 V 0 C, fs 1.08 V 70 C) and are DC operating points in ngspice, one thread a run.
+The sweeps in this section run on the schematic of one bit cell and of the generator, so they include no extracted parasitics. The macro benches simulate the extracted array (section Drawn array). The leakage and headroom sweeps use nominal models (no mismatch) at the five signoff corners (tt 1.2 V 25 C, ss 1.08 V 0 C, ff 1.32 V 70 C, sf 1.08 V 0 C, fs 1.08 V 70 C) and are DC operating points in ngspice, one thread a run.
 
 | Sweep | Circuit | Command | ngspice CPU |
 |---|---|---|---|
