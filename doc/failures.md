@@ -112,3 +112,14 @@ The first wake run on the extracted array ran for 338 s and was then voided, wit
 
 ## Function bench stopped at clock edges at the 1.32 V crossings
 On main's design the function bench stopped with "Timestep too small" at four of the six crossing points (ss and sf at 1.32 V and 0 C after 355 and 455 ns, fs at 1.32 V and 70 C after 1.243 ms, ff at 1.32 V and 0 C after 2.115 ms). Scratch copies of the deck reproduce the ss stop at 355.22 ns and the fs stop at 1.24287 ms. Neither is at the generator's start release. At ss the generator has not released yet and moves by millivolts, at fs it released within the first microsecond, and in both cases the macro has settled and the last accepted point is exactly an edge of the harness's XSPICE clock gate. The next step fails Newton iteration at every size down to delmin, with no trouble node named. Raising abstol or gmin to 1e-12, itl4 to 100, cutting tmax to 1 us, setting minbreak, gating the dwell monitor and saving every vector all left the ss stop where it was. Moving the clock edges by 1 ps a half period, or XSPICE trtol 5 instead of 7, let it pass 355 ns. With trtol 5 the full runs at fs (1.32 V, 70 C) and ff (1.32 V, 0 C) passed with no bit error, but the one at ss stopped at a later edge (643.4 ns), so neither change is a fix. The gen branch's working-tree generator stopped the same way at ff, 1.32 V, 70 C (1.0796 ms, on a clock-gate edge with the generator at rest), so the cause is in the bench's mixed event and analog solution rather than in either generator. Not fixed: the device or code model that refuses to converge after the edge is not found yet, and the crossing runs of the function bench wait for it. The runs and decks are in /work/runs/b (findings.md).
+
+## Dead-reference detector and timer cut, not landed
+The design review's repairs of the generator (a dead reference that bias_ok never reports, and the power-up timer's tail in the first sleep) were built on a branch and did not land, because two of their runs stop. The branch's circuit charges a node ok from a copy of the stack device on vg (0.15 x 10 um, 2 x 2 um MIM) against a sink mirrored from 0.5 um2 of gate tunnelling on vdd (about 2 pA at ss, 0 C and 0.4 nA at ff, 70 C), pulls start low through a tunnelling-limited column when ok falls, resets the timer through start NAND ok, and lets bias_ok cut the pull-up of the timer's inverter once it rises. It met the start-up bench at tt, ss and ff, the sleep bench at ff (33.8 nA, reduction 5.50), the function bench at ss with no bit error, and the supply step from 1.32 V to 1.08 V and back at sf and ff with bias_ok high throughout. These attempts failed on the way:
+- A keeper on the timer node ran away at 0.39 V (gated by timerb), latched high in the ramp at ff (gated by bias_ok), or stopped the transient at the snap (gated by both).
+- Four pair devices on vp as the detector's source held ok high after a 3 ms kick of vg at ss, because the loop crawled back over some 40 ms with vp only 0.16 V below vdda.
+- A 0.3 x 0.13 um pull-up in the detector leaked 1.1 nA at ff, 70 C, and a reset of the timer by two 10 um NMOS leaked 0.2 nA onto the timer, more than its 0.18 nA source.
+- A hard pull-down on start lifted vn by 80 mV in 0.5 us and stopped the transient at s0, the self-cascode's top inner node.
+- The kick bench at ss still stops at the re-arm, because the kick leaves the self-cascode's inner nodes up to 0.14 V above vdda. Capacitors of 2 x 2 um on each inner node let one run with a 1 us step through and 5 x 5 um did not.
+- The function bench at ff stopped at 1.080 ms on a clock-gate edge with the generator at rest, the same numerical stop as main's at the 1.32 V crossings (previous entry).
+- The sleep bench raised sleep 2 us after a bias_ok found in a separate run, which came 10 us later in the measured run, so the generator's vdd current read 3.3 uA at the entry against 5.4 nA once bias_ok is high.
+The two repairs stay in the pending list.
