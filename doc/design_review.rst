@@ -367,8 +367,7 @@ ran write, sleep, wake and read sequences of their own at ss, ff, sf and fs,
 the hold bench at ff with 1.08 V, and the start-up bench with the supply
 stepped from 1.32 V to 1.08 V for 20 us and back while asleep, at sf and ff.
 None of those runs found a bit error or a dead reference. The faults below
-are the ones that held, and each is repaired or answered in the project.
-Figures are from the runs named in the last column.
+are the ones that held. Figures are from the runs named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -381,33 +380,25 @@ Figures are from the runs named in the last column.
      - Fix
      - Covered by
    * - 1
-     - A dead reference was never re-armed, and ``bias_ok`` stayed high
-     - after ``start`` released, its only pull-down was a 12 fA (ss) to
+     - A dead reference is never re-armed, and ``bias_ok`` stays high
+     - after ``start`` releases, its only pull-down is a 12 fA (ss) to
        0.7 pA (sf) leak on about 50 fF, so a loop that died in sleep would
-       have let the clamps turn off and SramVSS climb past the hold edge
+       let the clamps turn off and SramVSS climb past the hold edge
      - risk of data loss
-     - four copies of the pair diode against a tunnelling-biased sink on the
-       node ``ok``; a dead reference resets the timer, so ``bias_ok`` falls,
-       and holds ``start`` low, which fires the injector again. The
-       controller leaves sleep when the synchronised ``bias_ok`` falls and
-       stays awake until it returns
-     - Icarus case of the controller (``make test-ctrl``); ``make deadref``,
-       recorded in the dead-reference note: with ``vg`` held at vdda for
-       3 ms at ss, ``bias_ok`` falls and SramVSS peaks at 0.479 V against
-       the 0.80 V hold edge; the supply step keeps ``bias_ok`` high at sf
-       and ff
+     - open. The controller now leaves sleep when the synchronised
+       ``bias_ok`` falls and stays awake until it returns. The generator's
+       detector did not land (failure record, section "Dead-reference
+       detector and timer cut, not landed"), so the pending list holds
+       ``repair-dead-reference``
+     - Icarus case of the controller (``make test-ctrl``)
    * - 2
-     - The power-up timer's tail drew microamperes in the first sleep
+     - The power-up timer's tail draws microamperes in the first sleep
      - ff: ``bias_ok`` at 314 us, the timer at the rail only after about
        1.8 ms, its inverter drawing about 6.1 uA meanwhile; the sleep bench
-       waited for the timer, the controller does not
+       waits for the timer, the controller does not
      - risks the standby figure
-     - a current-limited trip stage near the rail with positive feedback
-       gives ``bias_ok`` a logic edge once the tail has ended; the sleep
-       bench now sleeps 2 us after ``bias_ok`` rises and prints the
-       generator's vdd current at the entry and at its greatest
-     - sleep bench at ff: 3.35 nA on the generator's vdd at the entry and at
-       most over the dwell
+     - open, with repair 1 (``repair-timer-tail`` in the pending list)
+     - none yet
    * - 3
      - No bench printed SramVSS during a row read, so the footer's size
        rested on a comment
@@ -415,7 +406,7 @@ Figures are from the runs named in the last column.
      - minor
      - the read and power benches print the greatest SramVSS over their
        marked cycles (``sramvss_peak_mv``); the footer keeps its size and its
-       comment quotes the runs
+       comment quotes the read at ss, 22 mV on the extracted array
      - read at ss and power at tt in CI; read at sf with 10 samples in the
        mismatch record
    * - 4
@@ -430,13 +421,13 @@ Figures are from the runs named in the last column.
      - sf, 1.08 V, 0 C, where the sense delay is shorter for the same cell
        current
      - minor
-     - none needed: 10 mismatch samples at sf read every bit (access 2.69
-       to 2.74 ns)
-     - ``make mismatch``, recorded in the mismatch note
+     - none needed: the nominal run and 10 mismatch samples at sf read every
+       bit (access 2.71 to 2.77 ns, SramVSS peak 24.2 to 25.4 mV)
+     - ``make mismatch``, recorded in the mismatch record
    * - 6
      - The whole macro's standby was stated nowhere beside the row's figure
      - a chip team reading the datasheet (periphery about 318 nA in sleep
        at ff, outside the row)
      - minor, for the user
-     - the datasheet gives the standby current by part
-     - sleep bench at ff in CI
+     - the datasheet gives the standby current by part at the five corners
+     - sleep bench at ff in CI, and at the other four corners outside CI

@@ -54,6 +54,20 @@ At the `idle_cycles`-th rising edge in a row without a request the controller go
 
 The settled SramVSS with nominal models, from the headroom sweep's operating point at the corner's supply, is 0.402 V at tt, 0.303 V at ss, 0.780 V at ff, 0.281 V at sf and 0.382 V at fs. Under mismatch it spreads by 0.6 to 18 mV at one sigma (Retention window note, section "Where the generator puts each corner").
 
+### Standby current
+
+The sleep current row counts the array, the generator on both of its supplies and the 32 bitlines into the array. The periphery (decoder, column circuits, sense amplifiers and output latches) stays on vdd in sleep with its clock gated, and the row leaves it out, but a chip team budgeting the standby current of the rail needs it too. The table gives every part in nA once SramVSS has settled, from the sleep bench with nominal models on the extracted array.
+
+| Corner | Array | Generator, vdda | Generator, vdd | Bitlines | Row's sum | Periphery | Whole macro |
+|---|---|---|---|---|---|---|---|
+| tt, 1.2 V, 25 C | 0.66 | 4.54 | 0.0489 | 0.0644 | 5.31 | 9.86 | 15.2 |
+| ss, 1.08 V, 0 C | 0.0694 | 1.53 | 0.00114 | 0.00806 | 1.61 | 0.775 | 2.39 |
+| ff, 1.32 V, 70 C | 20.7 | 6.48 | 3.03 | 0.535 | 30.8 | 318.1 | 348.9 |
+| sf, 1.08 V, 0 C | 0.48 | 3.34 | 0.044 | 0.0167 | 3.89 | 5.81 | 9.7 |
+| fs, 1.08 V, 70 C | 5.56 | 5.01 | 0.145 | 0.126 | 10.8 | 51.5 | 62.3 |
+
+At ff the periphery's leakage is ten times the row's sum, so the whole macro draws about 0.35 uA in sleep there. At the cold corners the generator's own current is most of the row, and it exceeds the idle array's leakage, which is why the reduction is judged at ff only. The ff figures are the nominal run of `make mismatch` (sleep at ff_1p32V_70C) and the others `signoff sim signoff/wellsleep.toml sleep --corner NAME --samples 0`, all on 2026-12-23 at commit 602ede3. The CI run prints the same ff figures.
+
 ### Wake and ready
 
 A request while asleep starts the wake at that edge. On the following falling edge `sleep` falls, and the footer pulls SramVSS back to ground. `ready` rises on the falling edge after `wake_cycles` rising edges, counted from the request edge, and the held request is then performed at the next rising edge. With a `wake_cycles` of 1 at 100 MHz the first access edge comes 5 ns after `sleep` falls. The wake row of the specification (release to a correct first read) is measured with that setting.
