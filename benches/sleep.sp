@@ -24,7 +24,9 @@ vmarr vdd vdda_arr 0
 vmgen vdd vdda_gen 0
 vmgenvdd vdd vdd_gen 0
 vper vdd vddp 0
-vbench vbench 0 {vdd}
+* The pin drivers ramp with the supply. On a fixed supply they stopped 8 of
+* 30 mismatch samples at ff at the first time point (at clk).
+vbench vbench vdd 0
 .csparam supply = {vdd}
 
 * pins through kit buffers on their own supply
