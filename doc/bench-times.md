@@ -2,44 +2,28 @@
 
 | Bench | Corner | Runs | Sum of wall times (s) | Longest run (s) |
 |---|---|---|---|---|
-| function | ff_1p32V_70C | 1 | 1260 | 1260 |
-| function | fs_1p08V_70C | 1 | 1162 | 1162 |
-| function | sf_1p08V_0C | 1 | 1140 | 1140 |
-| function | ss_1p08V_0C | 1 | 1135 | 1135 |
-| function | tt_1p20V_25C | 1 | 1191 | 1191 |
-| hold | ff_1p32V_70C | 30 | 366 | 16 |
-| hold | fs_1p08V_70C | 30 | 365 | 18 |
-| hold | sf_1p08V_0C | 30 | 369 | 16 |
-| hold | ss_1p08V_0C | 30 | 422 | 20 |
-| hold | tt_1p20V_25C | 30 | 388 | 16 |
-| power | tt_1p20V_25C | 1 | 170 | 170 |
-| read | ss_1p08V_0C | 11 | 2668 | 300 |
-| readsnm | ff_1p32V_70C | 30 | 35 | 2 |
-| readsnm | fs_1p08V_70C | 30 | 37 | 2 |
-| readsnm | sf_1p08V_0C | 30 | 38 | 2 |
-| readsnm | ss_1p08V_0C | 30 | 35 | 2 |
-| readsnm | tt_1p20V_25C | 30 | 38 | 2 |
-| sleep | ff_1p32V_70C | 1 | 112 | 112 |
-| startup | ff_1p32V_70C | 1 | 61 | 61 |
-| startup | fs_1p08V_70C | 1 | 71 | 71 |
-| startup | sf_1p08V_0C | 1 | 53 | 53 |
-| startup | ss_1p08V_0C | 1 | 70 | 70 |
-| startup | tt_1p20V_25C | 1 | 61 | 61 |
-| wake | ss_1p08V_0C | 1 | 294 | 294 |
-| all | | 324 | 11542 | |
-
-## Extracted array
-
-Since the array is drawn, every macro bench simulates its extracted netlist (2160 devices, 624 of them shorted dummies, and 1043 fF of wiring in 6368 capacitors). The table below is not written by benches/times.py. Each extracted figure comes from one run of `signoff sim signoff/wellsleep.toml BENCH --corner NAME` on 2026-12-23, with two ngspice runs at a time on the machine, where the wall time equals the CPU time of the run. The schematic figures and times are those of the CI run above, with two exceptions. The start-up run at tt was made the same way on the tree before the array lost its estimated wire loads, and the schematic read figure is the nominal run at trtol 5 recorded in the README, beside the longest of the eleven read runs in CI.
-
-| Bench | Corner | Figure | Schematic | Extracted | Schematic wall time (s) | Extracted wall time (s) |
-|---|---|---|---|---|---|---|
-| sleep | ff_1p32V_70C | `current_na` | 31.2 | 30.79 | 112 | 148 |
-| sleep | ff_1p32V_70C | `reduction` | 6.01 | 6.04 | | |
-| startup | tt_1p20V_25C | `error_mv` | 0.0225 | 0.0234 | 50 | 60 |
-| wake | ss_1p08V_0C | `wake_ns` | 6.97 | 6.98 | 294 | 346 |
-| read | ss_1p08V_0C | `access_ns` | 3.20 | 3.21 | 300 | 320 |
-| power | tt_1p20V_25C | `active_uw` | 138.5 | 151.6 | 170 | 211 |
-| function | tt_1p20V_25C | `bit_errors` | 0 | 0 | 1191 | 1339 |
-
-The read, power and function runs were added because they share the wake bench's harness. Scaling every macro bench of the CI run by its ratio here (function 1.12, read 1.07, power 1.24, sleep 1.32, wake 1.18, start-up 1.2) puts the whole run near 211 CPU minutes against 192 on the schematic. Note that the CI times are wall times of runs eight at a time, so the ratios are approximate. Power rises by a tenth because the drawn wordlines carry about 22 fF against the 9 fF estimate and the bitlines 10 fF (bl) and 14 fF (blb) against 8 fF. The configuration of the array alone (`signoff run signoff/array.toml`, DRC, LVS, extraction, its leakage row and its layout fault) takes 14 s of wall time and about 30 s of CPU.
+| function | ff_1p32V_70C | 1 | 1687 | 1687 |
+| function | fs_1p08V_70C | 1 | 1422 | 1422 |
+| function | sf_1p08V_0C | 1 | 1431 | 1431 |
+| function | ss_1p08V_0C | 1 | 1446 | 1446 |
+| function | tt_1p20V_25C | 1 | 1519 | 1519 |
+| hold | ff_1p32V_70C | 30 | 379 | 16 |
+| hold | fs_1p08V_70C | 30 | 444 | 20 |
+| hold | sf_1p08V_0C | 30 | 438 | 19 |
+| hold | ss_1p08V_0C | 30 | 402 | 18 |
+| hold | tt_1p20V_25C | 30 | 410 | 19 |
+| power | tt_1p20V_25C | 1 | 250 | 250 |
+| read | ss_1p08V_0C | 11 | 2240 | 215 |
+| readsnm | ff_1p32V_70C | 30 | 42 | 2 |
+| readsnm | fs_1p08V_70C | 30 | 38 | 2 |
+| readsnm | sf_1p08V_0C | 30 | 43 | 2 |
+| readsnm | ss_1p08V_0C | 30 | 43 | 2 |
+| readsnm | tt_1p20V_25C | 30 | 40 | 2 |
+| sleep | ff_1p32V_70C | 1 | 180 | 180 |
+| startup | ff_1p32V_70C | 1 | 78 | 78 |
+| startup | fs_1p08V_70C | 1 | 85 | 85 |
+| startup | sf_1p08V_0C | 1 | 184 | 184 |
+| startup | ss_1p08V_0C | 1 | 82 | 82 |
+| startup | tt_1p20V_25C | 1 | 68 | 68 |
+| wake | ss_1p08V_0C | 1 | 429 | 429 |
+| all | | 324 | 13382 | |
