@@ -123,3 +123,6 @@ The design review's repairs of the generator (a dead reference that bias_ok neve
 - The function bench at ff stopped at 1.080 ms on a clock-gate edge with the generator at rest, the same numerical stop as main's at the 1.32 V crossings (previous entry).
 - The sleep bench raised sleep 2 us after a bias_ok found in a separate run, which came 10 us later in the measured run, so the generator's vdd current read 3.3 uA at the entry against 5.4 nA once bias_ok is high.
 The two repairs stay in the pending list.
+
+## Sleep bench's pin drivers on a fixed supply
+The first sleep campaign under mismatch at ff lost 8 of 30 samples at the first time point, with a time step too small at clk or inside its kit buffer. The bench's pin drivers sat on a supply that was at 1.32 V from time zero while every node started at 0 V, so the first step had to charge them at once. The drivers now hang on the ramping vdd through a 0 V source, which keeps them out of every ammeter. Samples 1 and 2, which had failed, ran, and the nominal current moved from 30.78977 to 30.78989 nA.
