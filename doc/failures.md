@@ -126,3 +126,6 @@ The two repairs stay in the pending list.
 
 ## Sleep bench's pin drivers on a fixed supply
 The first sleep campaign under mismatch at ff lost 8 of 30 samples at the first time point, with a time step too small at clk or inside its kit buffer. The bench's pin drivers sat on a supply that was at 1.32 V from time zero while every node started at 0 V, so the first step had to charge them at once. The drivers now hang on the ramping vdd through a 0 V source, which keeps them out of every ammeter. Samples 1 and 2, which had failed, ran, and the nominal current moved from 30.78977 to 30.78989 nA.
+
+## Start-up and sleep under mismatch at the session's end
+In the mismatch record, start-up samples 3 and 8 at ff raised bias_ok sooner than twice the clamp gates' settling time after the ramp, so the timer's margin does not hold under mismatch there. Seven other start-up samples gave no figure, some hung in gmin stepping for the DC operating point, and 4 of 30 sleep samples at ff still stopped at the clock pin's buffer about 1.9 us into the ramp after the fix above. Not fixed: neither cause has been traced yet, and all three stand in the pending list.
