@@ -14,7 +14,8 @@
 // An idle_cycles of 0 disables sleep. Sleep falls on the falling edge after the
 // request is seen, and ready rises on the falling edge after wake_cycles rising edges
 // counted from that request edge, where a wake_cycles of 0 counts as 1. With
-// wake_cycles of 1 at 100 MHz the first access edge comes 5 ns after sleep falls.
+// wake_cycles of 1 at 100 MHz the first access edge comes 5 ns after the falling
+// edge that releases sleep.
 //
 // bias_ok comes from the analog bias generator and is synchronised by two flops.
 // While it reads low the idle count keeps running but the state stays awake, which

@@ -40,7 +40,7 @@ Every figure is from the run of `.ci/run` on a clean clone of main at commit 05e
 | Sleep current, array and generator | <= 120 nA | sleep | ff, 1.32 V, 70 C | 30.79 nA | extracted array |
 | Sleep reduction | >= 3 | sleep | ff, 1.32 V, 70 C | 6.04 | extracted array |
 | Sleep reduction, stretch | >= 10 | sleep | ff, 1.32 V, 70 C | 6.04, missed (gates nothing) | extracted array |
-| Wake to first read | <= 10 ns | wake | ss, 1.08 V, 0 C | 6.98 ns | extracted array |
+| Wake to first read | <= 10 ns | wake | ss, 1.08 V, 0 C | 6.98 ns with `sleep` about 1.2 ns after the falling clock (controller stand-in) | extracted array |
 | Active power, 100 MHz | <= 250 uW | power | tt, 1.2 V, 25 C | 151.6 uW (SramVSS at most 31.9 mV) | extracted array |
 | Function, bit errors | 0 | function | tt, 1.2 V, 25 C | 0 | extracted array |
 | Function at every corner, bit errors | 0 | function | all five | 0 at every corner | extracted array |

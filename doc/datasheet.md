@@ -70,7 +70,7 @@ At ff the periphery's leakage is ten times the row's sum, so the whole macro dra
 
 ### Wake and ready
 
-A request while asleep starts the wake at that edge. On the following falling edge `sleep` falls, and the footer pulls SramVSS back to ground. `ready` rises on the falling edge after `wake_cycles` rising edges, counted from the request edge, and the held request is then performed at the next rising edge. With a `wake_cycles` of 1 at 100 MHz the first access edge comes 5 ns after `sleep` falls. The wake row of the specification (release to a correct first read) is measured with that setting.
+A request while asleep starts the wake at that edge. On the following falling edge `sleep` falls, and the footer pulls SramVSS back to ground. `ready` rises on the falling edge after `wake_cycles` rising edges, counted from the request edge, and the held request is then performed at the next rising edge. With a `wake_cycles` of 1 at 100 MHz the first access edge comes 5 ns after the falling clock edge that releases `sleep`. The time from the release at the macro pin to the first read is therefore 5 ns, less the controller's clock-to-`sleep` delay, plus the read access time. The wake figure holds with the benches' stand-in for that delay, about 1.2 ns at ss (the kit's clock-to-Q and the scaled clock-tree stand-in). A shorter path gives a longer wake, by as much. The wake row of the specification (release to a correct first read) is measured with that setting.
 
 | Event at a rising edge | State after the edge | Next falling edge |
 |---|---|---|
