@@ -81,6 +81,8 @@ xck1 clkn clkb vdd vss dec_inv wn=0.60u wp=1.20u
 * buffers, and predecode at every corner, so no decode glitch reaches a
 * wordline. At ss, 1.08 V, 0 C wl_en rises 1.6 ns after clk and an address
 * arriving up to 1.5 ns after clk leaves the old row shut.
+* At ff, 1.32 V, 70 C an address within 1.5 ns of the clock can open the
+* previous word's wordline and write the new data into it.
 xd1 clkb d1 vdd vss dec_slow
 xd2 d1 d2 vdd vss dec_slow
 xd3 d2 d3 vdd vss dec_slow

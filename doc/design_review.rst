@@ -431,3 +431,10 @@ are the ones that held. Figures are from the runs named in the last column.
      - minor, for the user
      - the datasheet gives the standby current by part at the five corners
      - sleep bench at ff in CI, and at the other four corners outside CI
+   * - 7
+     - The wake figure assumes the stand-in's clock-to-``sleep`` delay, and
+       the address window is given at ss only
+     - a shorter path to ``sleep``, or 1.5 ns checked at ff
+     - minor, for the user
+     - both conditions stated
+     - datasheet

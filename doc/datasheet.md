@@ -48,6 +48,8 @@ The host sets `we`, `addr` and `din`, raises `req`, and holds all four until a r
 
 For example, with `ready` high the host can write word 3 at one edge and read word 5 at the next, one access every 10 ns at 100 MHz.
 
+The controller's outputs (`a_q`, `d_q`, `we_q`, `ce_q`) must reach the macro pins before the decoder opens the wordline. At ss, 1.08 V, 0 C that is within 1.5 ns of the rising clock, and it is sooner at the fast corner, where the decoder's settle chain runs faster. At ff, 1.32 V, 70 C an address within 1.5 ns of the clock can open the previous word's wordline and write the new data into it.
+
 ### Entry to sleep
 
 At the `idle_cycles`-th rising edge in a row without a request the controller goes to sleep, provided that `bias_ok` has been seen high. On the following falling edge `ready` falls and `sleep` rises. The macro then opens its footer, gates its internal clock so that the periphery is static, and holds every wordline low with the bitlines precharged to vdd. SramVSS rises on the array's leakage until the clamps hold it. The clock may keep running, since the controller needs its edges to see a request. An `idle_cycles` of 0 keeps the macro awake.
